@@ -27,13 +27,9 @@ END_RESOLUTION = 0.2e-3
 FLIP_STEPS = 3
 RESIDUAL_SPAN = 50e-3
 
-# Each comparison is one transient from reset. It stops once either latch node passes LATCH_LEVEL,
-# well above the point where the latch balances, and that node gives the decision. A comparison
-# still undecided DECIDE_WITHIN after the clock edge has met an input within the comparator's
-# resolution of its trip point, and is taken by the sign of the latch nodes; more than MAX_UNDECIDED
-# of them, or latch nodes that are exactly equal, void the run. The time step is a fraction of
-# the delay of one clear decision at CLEAR_INPUT, measured first with CLEAR_STEP, so that it follows
-# the speed of the corner.
+# comparisons
+# A comparison still undecided DECIDE_WITHIN after the clock edge is taken by the sign of the latch
+# nodes. The time step is a fraction of the delay of a clear decision, measured first, to follow the corner.
 CLOCK_DELAY = 0.2e-9
 DECIDE_WITHIN = 80e-9
 LATCH_LEVEL = 0.7

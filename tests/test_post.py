@@ -68,6 +68,25 @@ def test_truncated_spectrum_fails(tmp_path):
         post.noise(tmp_path)
 
 
+def test_spectrum_of_20_points_passes_and_of_19_fails(tmp_path):
+    write_run(tmp_path, "", white_spectrum(5e-9, points=20))
+    assert len(post.read_spectrum(tmp_path / "noise_density.txt")[0]) == 20
+    write_run(tmp_path, "", white_spectrum(5e-9, points=19))
+    with pytest.raises(post.BenchError, match="19 points"):
+        post.read_spectrum(tmp_path / "noise_density.txt")
+
+
+def test_zero_density_passes_and_slightly_negative_fails(tmp_path):
+    rows = white_spectrum(5e-9)
+    rows[7] = (rows[7][0], 0.0)
+    write_run(tmp_path, "", rows)
+    assert post.read_spectrum(tmp_path / "noise_density.txt")[1][7] == 0.0
+    rows[7] = (rows[7][0], -1e-20)
+    write_run(tmp_path, "", rows)
+    with pytest.raises(post.BenchError, match="negative"):
+        post.read_spectrum(tmp_path / "noise_density.txt")
+
+
 def test_spectrum_that_stops_early_fails(tmp_path):
     frequency = np.logspace(3, 9, 200)
     write_run(tmp_path, "t_int_s = 4e-10\n", list(zip(frequency, np.full(200, 5e-9))))

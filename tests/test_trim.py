@@ -48,6 +48,15 @@ def test_residual_at_low_common_mode_sets_the_figure(tmp_path):
     assert values["vos_mv"] == pytest.approx(1.4, abs=0.05)
 
 
+def test_residual_at_trim_common_mode_sets_the_figure(tmp_path):
+    # code 20 sits at -0.4 mV at 0.5 V, and 0.5 mV/V of common mode moves it to -0.2 mV at 0.1 V
+    values = behavioural(tmp_path, offset=4.1e-3, cm_slope=0.5e-3)
+    assert values["code"] == 20
+    assert values["residual_0p5_mv"] == pytest.approx(-0.4, abs=0.05)
+    assert values["residual_0p1_mv"] == pytest.approx(-0.2, abs=0.05)
+    assert values["vos_mv"] == pytest.approx(0.4, abs=0.05)
+
+
 def test_offset_past_the_range_keeps_the_end_code(tmp_path):
     values = behavioural(tmp_path, offset=20e-3)
     assert values["code"] == 31
@@ -133,6 +142,16 @@ BROKEN = {
 def test_broken_log_fails(case):
     with pytest.raises(trim.TrimError):
         trim.figures(trim.parse(BROKEN[case](recorded())))
+
+
+def test_trimmed_offset_is_the_larger_residual_in_either_order():
+    # the recorded sample sits at -0.18 mV at 0.5 V and -9.97 mV at 0.1 V; the edit moves the latter to -0.06 mV
+    low_cm_larger = trim.figures(trim.parse(recorded()))
+    assert low_cm_larger["vos_mv"] == pytest.approx(9.9658, abs=1e-4)
+    edited = recorded().replace("low -0.00999025 high -0.0099414", "low -0.00008 high -0.00004")
+    trim_cm_larger = trim.figures(trim.parse(edited))
+    assert trim_cm_larger["residual_0p1_mv"] == pytest.approx(-0.06)
+    assert trim_cm_larger["vos_mv"] == pytest.approx(0.17578, abs=1e-4)
 
 
 def test_error_in_the_messages_fails():
