@@ -6,6 +6,7 @@ the drawn weights (engine.transition_levels), and DNL and INL use an endpoint
 fit through the first and last transitions.
 """
 
+import argparse
 import math
 import sys
 
@@ -19,6 +20,13 @@ DEFAULT_SAMPLES = 500
 DEFAULT_SIGMA = 0.01
 DEFAULT_SEED = 1
 DEFAULT_SCHEMES = ("split", "monotonic")
+LEAST_SAMPLES = 2
+
+# At the sigma0/C floor the RMS DNL is about 2e-6 LSB, far above the 1e-13 LSB that rounding leaves in the
+# transition levels. At the ceiling a 1-unit group is drawn negative with probability Phi(-10), about 8e-24,
+# so no run of any feasible size draws one.
+SIGMA_FLOOR = 1e-6
+SIGMA_CEILING = 0.1
 
 # reference paper, Section 3.6, for comparison only
 PAPER_RMS_DNL = 0.152
@@ -128,11 +136,42 @@ def report(names, samples, sigma, seed, out):
             out(f"mismatch.ratio.{key} = {monotonic / split:.3f}  (monotonic over split, against sqrt(2) = {PAPER_RATIO:.3f} of the reference paper)")
 
 
+def whole(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"invalid int value: '{text}'") from None
+
+
+def sample_count(text):
+    value = whole(text)
+    if value < LEAST_SAMPLES:
+        raise argparse.ArgumentTypeError(f"{value} samples, at least {LEAST_SAMPLES} are needed for a spread")
+    return value
+
+
+def seed(text):
+    value = whole(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"seed {value} is negative")
+    return value
+
+
+def sigma_fraction(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"invalid float value: '{text}'") from None
+    if not SIGMA_FLOOR <= value <= SIGMA_CEILING:
+        raise argparse.ArgumentTypeError(f"sigma0/C '{text}' lies outside {SIGMA_FLOOR:g} to {SIGMA_CEILING:g}")
+    return value
+
+
 def main(argv=None):
     parser = Parser(prog="belcap mismatch", description="behavioural Monte Carlo of RMS DNL and INL")
-    parser.add_argument("--samples", type=int, default=DEFAULT_SAMPLES)
-    parser.add_argument("--sigma", type=float, default=DEFAULT_SIGMA, help="sigma0/C of the unit capacitor")
-    parser.add_argument("--seed", type=int, default=DEFAULT_SEED)
+    parser.add_argument("--samples", type=sample_count, default=DEFAULT_SAMPLES, help="Monte Carlo samples, at least 2")
+    parser.add_argument("--sigma", type=sigma_fraction, default=DEFAULT_SIGMA, help="sigma0/C of the unit capacitor")
+    parser.add_argument("--seed", type=seed, default=DEFAULT_SEED, help="seed of the random draws, 0 or more")
     parser.add_argument("--scheme", action="append", help="scheme to study, repeatable (default split and monotonic)")
     lines = []
     try:

@@ -196,10 +196,19 @@ def test_command_prints_both_schemes(capsys):
 @pytest.mark.parametrize(
     "argv, status, message",
     [
-        (["--samples", "many"], 2, "invalid int"),
-        (["--samples", "1"], 1, "at least 2"),
-        (["--sigma", "one percent"], 2, "invalid float"),
-        (["--sigma=-0.01"], 1, "zero or more"),
+        (["--samples", "many"], 2, "argument --samples: invalid int value: 'many'"),
+        (["--samples", "1"], 2, "argument --samples: 1 samples, at least 2 are needed"),
+        (["--samples", "0"], 2, "argument --samples: 0 samples, at least 2 are needed"),
+        (["--sigma", "one percent"], 2, "argument --sigma: invalid float value"),
+        (["--sigma=-0.01"], 2, "argument --sigma: sigma0/C '-0.01' lies outside 1e-06 to 0.1"),
+        (["--sigma", "0"], 2, "argument --sigma: sigma0/C '0' lies outside"),
+        (["--sigma", "1e-12"], 2, "argument --sigma: sigma0/C '1e-12' lies outside"),
+        (["--sigma", "0.99e-6"], 2, "argument --sigma: sigma0/C '0.99e-6' lies outside"),
+        (["--sigma", "0.101"], 2, "argument --sigma: sigma0/C '0.101' lies outside"),
+        (["--sigma", "1"], 2, "argument --sigma: sigma0/C '1' lies outside"),
+        (["--sigma", "nan"], 2, "argument --sigma: sigma0/C 'nan' lies outside"),
+        (["--seed", "-1"], 2, "argument --seed: seed -1 is negative"),
+        (["--seed", "1.5"], 2, "argument --seed: invalid int value"),
         (["--scheme", "segmented"], 1, "unknown scheme"),
         (["--seed"], 2, "expected one argument"),
     ],
@@ -208,3 +217,26 @@ def test_command_failures(argv, status, message, capsys):
     assert mismatch.main(argv) == status
     captured = capsys.readouterr()
     assert captured.out == "" and message in captured.err
+
+
+@pytest.mark.parametrize("argv", [["--samples", "2"], ["--sigma", "1e-6"], ["--sigma", "0.1"], ["--seed", "0"]])
+def test_command_limits_just_inside(argv, capsys):
+    assert mismatch.main(["--samples", "2", *argv]) == 0
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    assert "mismatch.ratio.rms_dnl = " in captured.out
+
+
+def test_dnl_at_the_sigma_floor_scales_with_sigma():
+    # far above rounding, the DNL of a fixed seed is proportional to sigma0/C
+    floor = mismatch.monte_carlo("split", 2, mismatch.SIGMA_FLOOR, 1)["dnl"]
+    nominal = mismatch.monte_carlo("split", 2, 0.01, 1)["dnl"]
+    assert np.max(np.abs(floor)) > 1e-7
+    assert floor * (0.01 / mismatch.SIGMA_FLOOR) == pytest.approx(nominal, rel=2e-3, abs=1e-4)
+
+
+def test_no_unit_group_negative_at_the_sigma_ceiling():
+    # a 1-unit group is negative with probability Phi(-1 / sigma0), about 8e-24 at the ceiling
+    assert 0.5 * math.erfc(1 / mismatch.SIGMA_CEILING / math.sqrt(2)) < 1e-20
+    result = mismatch.monte_carlo("split", 200, mismatch.SIGMA_CEILING, 1)
+    assert np.all(np.isfinite(result["dnl"]))
