@@ -8,7 +8,7 @@ from belcap import __version__
 COMMANDS = {
     "post": ("belcap.post", "figures of a bench run, in its SIGNOFF_DIR"),
     "size": ("belcap.size", "unit capacitance from the linearity and kT/C bounds"),
-    "energy": ("belcap.energy", "average switching energy of the DAC schemes"),
+    "energy": ("belcap.energy_command", "average switching energy of the DAC schemes"),
     "mismatch": ("belcap.mismatch", "behavioural Monte Carlo of RMS DNL and INL"),
     "trim": ("belcap.trim", "comparator trim code by bisection and the residual offset"),
     "offsets": ("belcap.offsets", "offset distributions of the trim bench, as a table and a plot"),

@@ -8,17 +8,11 @@ same input as the previous reset left on the top plates (a slow ramp), so they
 draw nothing. Net figures credit returned charge instead.
 """
 
-import argparse
-import json
-import math
-import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
 from belcap import engine
-from belcap.arguments import Parser, UsageError
 from belcap import scheme as schemes
 
 VREF_VOLTS = 1.0
@@ -29,51 +23,11 @@ BENCHMARK_REPEATS = 5
 
 # literature figures, conversion only and drawn from Vref, for comparison
 LITERATURE = {
-    ("conventional", "ideal"): (1365.3, "literature value for 10 bits, architecture document, section Belcap"),
-    ("monotonic", "ideal"): (255.5, "literature value for 10 bits, architecture document, section Belcap"),
+    ("conventional", "ideal"): (1365.3, "literature value for 10 bits"),
+    ("monotonic", "ideal"): (255.5, "literature value for 10 bits"),
     ("split", "ideal"): (10.54, "reference paper, Section 3.3"),
     ("split", "paper"): (15.11, "reference paper, Section 3.4"),
 }
-
-
-class EnergyError(Exception):
-    pass
-
-
-def fraction(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
-    if not math.isfinite(value) or value < 0:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number of zero or more")
-    return value
-
-
-def capacitance_ff(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a positive capacitance in fF")
-    return value
-
-
-def read_unit(path):
-    path = Path(path)
-    if not path.is_file():
-        raise EnergyError(f"unit file {path} does not exist")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise EnergyError(f"{path}: not JSON ({error})") from None
-    if not isinstance(data, dict) or "unit_ff" not in data:
-        raise EnergyError(f"{path}: no key 'unit_ff'")
-    value = data["unit_ff"]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise EnergyError(f"{path}: unit_ff {value!r} is not a positive capacitance in fF")
-    return float(value)
 
 
 def figures(conversions):
@@ -118,11 +72,11 @@ def benchmark(names):
     return min(times)
 
 
-def cases(args):
+def cases(top=None, bottom=None):
     rows = [("ideal", 0.0, 0.0, "no parasitics"), ("paper", PAPER_TOP, PAPER_BOTTOM, "Cpt 10 % of Ctot, Cpb 15 % of C")]
-    if args.cpt is not None or args.cpb is not None:
-        top = args.cpt or 0.0
-        bottom = args.cpb or 0.0
+    if top is not None or bottom is not None:
+        top = top or 0.0
+        bottom = bottom or 0.0
         rows.append(("given", top, bottom, f"Cpt {100 * top:g} % of Ctot, Cpb {100 * bottom:g} % of C"))
     return rows
 
@@ -155,51 +109,3 @@ def report(names, rows, unit_ff, out):
                 deviation = 100 * (result["conversion_vref"] / value - 1)
                 out(f"literature.{name}.{case}.conversion_vref = {value:g} C Vref^2  ({source}, comparison only)")
                 out(f"{prefix}.conversion_vref_vs_literature = {deviation:+.2f} %  (engine against {value:g}, comparison only)")
-
-
-def main(argv=None):
-    parser = Parser(prog="belcap energy", description="average switching energy of the DAC schemes")
-    unit = parser.add_mutually_exclusive_group()
-    unit.add_argument("--unit-ff", type=capacitance_ff, help="unit capacitance in fF")
-    unit.add_argument("--unit-json", help="JSON written by belcap size --json, key unit_ff")
-    parser.add_argument("--cpt", type=fraction, help="top-plate parasitic as a fraction of Ctot")
-    parser.add_argument("--cpb", type=fraction, help="bottom-plate parasitic as a fraction of C")
-    parser.add_argument("--scheme", action="append", help="scheme to study, repeatable (default all)")
-    parser.add_argument("--benchmark", action="store_true", help="also time the engine on 1024 codes of each scheme")
-    parser.add_argument("--spice", action="store_true", help="count the same sequences in ngspice and compare with the model")
-    try:
-        args = parser.parse_args(argv)
-        names = args.scheme or list(schemes.SCHEMES)
-        for name in names:
-            schemes.get(name)
-        unit_ff = args.unit_ff
-        if args.unit_json is not None:
-            unit_ff = read_unit(args.unit_json)
-        if args.spice:
-            # spice_energy imports this module, so it is imported on use
-            from belcap import spice_energy
-
-            return spice_energy.main(names, cases(args), unit_ff)
-        lines = []
-        if unit_ff is None:
-            lines.append("unit = none  (no --unit-ff or --unit-json, so energies are in C Vref^2 only)")
-        elif args.unit_json is not None:
-            lines.append(f"unit = {unit_ff:g} fF  (unit_ff from {args.unit_json})")
-        else:
-            lines.append(f"unit = {unit_ff:g} fF  (--unit-ff)")
-        report(names, cases(args), unit_ff, lines.append)
-        if args.benchmark:
-            seconds = benchmark(names)
-            lines.append(f"benchmark.engine = {1e3 * seconds:.1f} ms  (1024 mid-code conversions of each of {len(names)} schemes, best of {BENCHMARK_REPEATS})")
-    except UsageError as error:
-        print(f"belcap energy: {error}", file=sys.stderr)
-        return 2
-    except (EnergyError, engine.EngineError, schemes.SchemeError) as error:
-        print(f"belcap energy: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

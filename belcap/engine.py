@@ -1,15 +1,7 @@
-"""Behavioural conversion engine for any switching scheme of belcap.scheme.
+"""Behavioural conversion engine for the switching schemes of belcap.scheme.
 
 Capacitances are in units of the unit capacitor C, voltages in units of Vref
-(Vcm = 0.5), and charge in C Vref. Side 0 is P and side 1 is
-N. A conversion cycle has SAMPLING_PERIODS sampling periods, one comparison
-period a bit, a reset period and a break period (16 periods for 10 bits).
-
-Each period is split into two phases. Phase 0 runs from the start of the period
-until CLKC falls and phase 1 from then to the end of the period. A DAC move
-after a decision takes effect in phase 1 of its comparison period. The reset
-takes effect at the start of the reset period, and a scheme's start moves (the
-conventional scheme's first trial) at the start of the first comparison period.
+(Vcm = 0.5) and charge in C Vref. Side 0 is P and side 1 is N.
 """
 
 from dataclasses import dataclass

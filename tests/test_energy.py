@@ -1,10 +1,12 @@
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from belcap import energy, engine
+from belcap import energy, energy_command, engine
 from belcap import scheme as schemes
 
 CASES = Path(__file__).parent / "cases"
@@ -56,7 +58,7 @@ def test_split_whole_cycle(ideal):
 
 
 def test_split_net_figures(ideal):
-    # returned Vcm charge credited, as in the plan before the design review
+    # returned Vcm charge credited, the design's first energy figure
     split = ideal["split"]
     assert split["net_conversion"] == pytest.approx(13.21, abs=0.005)
     assert split["net_cycle"] < split["cycle"]
@@ -76,7 +78,7 @@ def test_split_conversion_with_parasitics_against_paper(paper):
     "top, bottom, picojoule",
     [(0.0, 0.0, 0.76), (0.0, 0.05, 0.85), (0.08, 0.05, 0.92), (0.10, 0.15, 1.11)],
 )
-def test_architecture_budget_figures(top, bottom, picojoule):
+def test_split_cycle_in_picojoules_at_9_25_ff(top, bottom, picojoule):
     cycle = energy.study("split", top, bottom)["cycle"]
     assert cycle * 9.25e-3 == pytest.approx(picojoule, abs=0.01)
 
@@ -118,7 +120,7 @@ def test_clipping_is_per_period_not_per_cycle():
 
 
 def run(argv, capsys):
-    status = energy.main(argv)
+    status = energy_command.main(argv)
     captured = capsys.readouterr()
     return status, captured.out, captured.err
 
@@ -174,6 +176,24 @@ def test_bad_unit_json_fails(case, message, capsys):
     assert message in err
 
 
+def test_unit_json_that_is_a_folder_fails(tmp_path, capsys):
+    status, out, err = run(["--unit-json", str(tmp_path)], capsys)
+    assert status == 2 and out == ""
+    assert f"argument --unit-json: '{tmp_path}' is a folder, not a file" in err
+
+
+@pytest.mark.parametrize("value, passes", [(0.0099, False), (0.01, True), (1000.0, True), (1001.0, False)])
+def test_unit_json_limits(tmp_path, value, passes, capsys):
+    size_json = tmp_path / "size.json"
+    size_json.write_text(f'{{"unit_ff": {value!r}}}')
+    status, out, err = run(["--unit-json", str(size_json), "--scheme", "monotonic"], capsys)
+    if passes:
+        assert status == 0 and out.splitlines()[0].startswith(f"unit = {value:g} fF")
+    else:
+        assert status == 1 and out == ""
+        assert f"unit_ff {value!r} fF lies outside 0.01 fF to 1000 fF" in err
+
+
 @pytest.mark.parametrize(
     "argv, message",
     [
@@ -181,7 +201,13 @@ def test_bad_unit_json_fails(case, message, capsys):
         (["--unit-ff", "0"], "not a positive capacitance"),
         (["--unit-ff", "-9.25"], "not a positive capacitance"),
         (["--unit-ff", "nan"], "not a positive capacitance"),
+        (["--unit-ff", "1e-300"], "argument --unit-ff: '1e-300' fF lies outside 0.01 fF to 1000 fF"),
+        (["--unit-ff", "0.0099"], "argument --unit-ff: '0.0099' fF lies outside"),
+        (["--unit-ff", "1001"], "argument --unit-ff: '1001' fF lies outside"),
         (["--cpt=-1e-9"], "zero or more"),
+        (["--cpt", "5"], "argument --cpt: '5' is not a fraction below 1"),
+        (["--cpt", "1"], "argument --cpt: '1' is not a fraction below 1"),
+        (["--cpb", "1"], "argument --cpb: '1' is not a fraction below 1"),
         (["--cpb", "fifteen"], "not a number"),
         (["--cpb", "inf"], "zero or more"),
         (["--unit-ff", "9.25", "--unit-json", "size.json"], "not allowed with"),
@@ -196,9 +222,23 @@ def test_bad_arguments_fail(argv, message, capsys):
 
 
 def test_limits_just_inside(capsys):
-    status, out, _err = run(["--unit-ff", "1e-9", "--cpt", "0", "--cpb", "0", "--scheme", "monotonic"], capsys)
+    status, out, _err = run(["--unit-ff", "0.01", "--cpt", "0", "--cpb", "0", "--scheme", "monotonic"], capsys)
     assert status == 0
     assert "energy.monotonic.given.cycle = 255.500 C Vref^2" in out
+    assert "energy.monotonic.given.cycle_pj = 0.0026 pJ" in out
+
+
+def test_upper_limits_just_inside(capsys):
+    status, out, _err = run(["--unit-ff", "1000", "--cpt", "0.999", "--cpb", "0.999", "--scheme", "monotonic"], capsys)
+    assert status == 0
+    assert "energy.monotonic.given.cycle_pj = " in out
+    assert "Cpt 99.9 % of Ctot, Cpb 99.9 % of C" in out
+
+
+def test_energy_model_does_not_import_the_ngspice_count():
+    probe = "import sys, belcap.energy; print('belcap.spice_energy' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", probe], cwd=Path(__file__).parent.parent, capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "False"
 
 
 def test_unknown_scheme_fails(capsys):

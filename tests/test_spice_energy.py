@@ -1,13 +1,15 @@
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from belcap import energy, engine, spice_energy
+from belcap import energy_command, engine, spice_energy
 from belcap import scheme as schemes
 
 CASES = Path(__file__).parent / "cases"
+GOOD = CASES / "spice_energy_good"
 LINE = re.compile(r"^[a-z][\w.]* = \S+( [^(]+?)?  \(.+\)$")
 KIT_UNIT = 9.245e-15
 NS = 1e-9
@@ -206,28 +208,104 @@ def test_array_with_mismatched_weights_is_refused():
 # ngspice output
 
 def test_recorded_run_matches_the_hand_calculation():
-    charge, deviation = spice_energy.read_run(CASES / "spice_energy_good", split_code_five(), KIT_UNIT)
+    charge, deviation = spice_energy.read_run(GOOD, split_code_five(), KIT_UNIT)
     expected = np.zeros((1, 9, 2))
     expected[0, 7] = [0.25, -0.25]
     assert charge == pytest.approx(expected, abs=1e-3)
     assert deviation < 1e-4
 
 
+def good_record():
+    return spice_energy.read_record(GOOD / "record.txt", spice_energy.record_names(schemes.split(3)))
+
+
+@pytest.mark.parametrize("column", ["v(top_p_msb)", "v(top_p_lsb)", "v(top_n_msb)", "v(top_n_lsb)"])
+def test_one_top_plate_off_the_engine_is_found(column):
+    record = good_record()
+    record.columns[column] = record.columns[column] + 0.01
+    assert spice_energy.top_deviation(record, split_code_five()) == pytest.approx(0.01, abs=1e-4)
+
+
+@pytest.mark.parametrize("offsets", [(0.01, 0.02), (0.02, 0.01), (-0.02, 0.01), (0.01, -0.02)])
+def test_top_deviation_picks_the_worse_side_in_either_order(offsets):
+    record = good_record()
+    for side, offset in zip("pn", offsets):
+        record.columns[f"v(top_{side}_lsb)"] = record.columns[f"v(top_{side}_lsb)"] + offset
+    assert spice_energy.top_deviation(record, split_code_five()) == pytest.approx(0.02, abs=1e-4)
+
+
+# broken copies of the good run
+
+def replaced(text, old, new):
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def truncated(log, lines):
+    # cut after the second field of line 302
+    return log, lines[:301] + [lines[301][:40]]
+
+
+def garbled(log, lines):
+    # i(vcm) of line 201 overwritten
+    fields = lines[200].split()
+    fields[2] = "*" * 15
+    return log, lines[:200] + [" " + "  ".join(fields) + " \n"] + lines[201:]
+
+
+def no_record(log, lines):
+    return log, None
+
+
+def no_end(log, lines):
+    return log[:log.index(spice_energy.END_MARK)], lines
+
+
+def timestep(log, lines):
+    # aborted after 300 samples
+    aborted = ('doAnalyses: TRAN:  Timestep too small; time = 3.55e-07, timestep = 1.25e-22: trouble with node "bottom_p_msb_0"\n'
+               "\ntran simulation(s) aborted")
+    return replaced(log, "No. of Data Rows : 486", aborted), lines[:301]
+
+
+def missing_period(log, lines):
+    # cut after 420 samples, before the end of period 7
+    return replaced(log, "No. of Data Rows : 486", "No. of Data Rows : 420"), lines[:421]
+
+
+def broken_copy(folder, breaking):
+    shutil.copytree(GOOD, folder)
+    log_path = folder / spice_energy.LOG_NAME
+    record_path = folder / "record.txt"
+    log, lines = breaking(log_path.read_text(), record_path.read_text().splitlines(keepends=True))
+    log_path.write_text(log)
+    if lines is None:
+        record_path.unlink()
+    else:
+        record_path.write_text("".join(lines))
+    return folder
+
+
 @pytest.mark.parametrize(
-    "case, message",
+    "breaking, message",
     [
-        ("spice_energy_truncated", "line 302: 2 fields instead of 7"),
-        ("spice_energy_garbled", "line 201: .* is not a row of numbers"),
-        ("spice_energy_no_record", "ngspice wrote no .*record.txt"),
-        ("spice_energy_no_end", "stopped before the end of its run"),
-        ("spice_energy_timestep", "Timestep too small"),
-        ("spice_energy_missing_period", "period 7 .* is cut or missing"),
-        ("spice_energy_missing", "ngspice wrote no .*ngspice_log.txt"),
+        (truncated, "line 302: 2 fields instead of 7"),
+        (garbled, "line 201: .* is not a row of numbers"),
+        (no_record, "ngspice wrote no .*record.txt"),
+        (no_end, "stopped before the end of its run"),
+        (timestep, "Timestep too small"),
+        (missing_period, "period 7 .* is cut or missing"),
     ],
 )
-def test_bad_output_fails(case, message):
+def test_bad_output_fails(tmp_path, breaking, message):
+    folder = broken_copy(tmp_path / breaking.__name__, breaking)
     with pytest.raises(spice_energy.SpiceEnergyError, match=message):
-        spice_energy.read_run(CASES / case, split_code_five(), KIT_UNIT)
+        spice_energy.read_run(folder, split_code_five(), KIT_UNIT)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(spice_energy.SpiceEnergyError, match="ngspice wrote no .*ngspice_log.txt"):
+        spice_energy.read_run(tmp_path / "missing", split_code_five(), KIT_UNIT)
 
 
 def test_crashing_run_fails(tmp_path):
@@ -301,8 +379,18 @@ def test_command_with_a_failed_run_exits_non_zero(tmp_path, monkeypatch):
 
 
 def test_spice_option_refuses_a_given_unit(capsys):
-    assert energy.main(["--spice", "--unit-ff", "9.25"]) == 2
+    assert energy_command.main(["--spice", "--unit-ff", "9.25"]) == 2
     assert "--spice takes the unit from the kit model" in capsys.readouterr().err
+
+
+def test_spice_option_runs_the_ngspice_count(monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice_energy, "main", lambda *arguments: calls.append(arguments) or 0)
+    assert energy_command.main(["--spice", "--scheme", "split", "--cpt", "0.08"]) == 0
+    names, rows, unit_ff = calls[0]
+    assert names == ["split"] and unit_ff is None
+    assert [row[0] for row in rows] == ["ideal", "paper", "given"]
+    assert rows[2][1:3] == (0.08, 0.0)
 
 
 # ngspice end to end
