@@ -17,6 +17,15 @@ from belcap.parsing import NUMBER, parse_number
 BOLTZMANN = 1.380649e-23
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
+# the kit's two model libraries differ about sixfold in MIM mismatch, and the sign-off
+# simulates the combined one, so the unit is designed to it and the other is reported beside it
+LIBRARIES = {
+    "combined": Path("libs.tech") / "combined" / "sky130.lib.spice",
+    "ngspice": Path("libs.tech") / "ngspice" / "sky130.lib.spice",
+}
+DESIGN_LIBRARY = "combined"
+OTHER_LIBRARY = "ngspice"
+
 PAPER_LINEARITY_FF = 17.44
 PAPER_KTC_FF = 5.21
 
@@ -53,16 +62,26 @@ def size_label(size):
 
 # bounds
 
-def linearity_bound(ksigma_pct_um, kc_ff_um2, resolution=RESOLUTION):
-    """Smallest unit (fF) whose 3 sigma DNL at the 1/8, 3/8, 5/8 and 7/8 transitions stays below 0.5 LSB.
+def midscale_units(resolution=RESOLUTION):
+    """Units whose mismatch sets the width of the mid-scale codes 511 and 512.
 
-    At those transitions the Cm unit of weight 2^(N-4) on one side is traded against the
-    lower Cm units on the other, so the code width carries the mismatch of 2^(N-3) - 1 units.
-    Mismatch of the side totals is neglected, as in the reference paper.
+    Each side divides by its own total, so at mid-scale the whole Cm of one side is traded
+    against the Cl of the same side, 2^(N-2) units in all. This is the worst transition of the
+    behavioural Monte Carlo, ahead of the 2^(N-3) - 1 units traded at the 1/8 transitions.
     """
-    units = 2 ** (resolution - 3) - 1
+    return 2 ** (resolution - 2)
+
+
+def linearity_bound(ksigma_pct_um, kc_ff_um2, resolution=RESOLUTION):
+    """Smallest unit (fF) whose 3 sigma DNL at mid-scale stays below 0.5 LSB."""
     ksigma_um = ksigma_pct_um / 100
-    return 36 * units * ksigma_um**2 * kc_ff_um2
+    return 36 * midscale_units(resolution) * ksigma_um**2 * kc_ff_um2
+
+
+def midscale_dnl(ksigma_pct_um, kc_ff_um2, unit_ff, resolution=RESOLUTION):
+    """3 sigma of the mid-scale DNL in LSB for a unit of unit_ff, 0.5 LSB at the linearity bound."""
+    unit_sigma = ksigma_pct_um / 100 * math.sqrt(kc_ff_um2 / unit_ff)
+    return 3 * math.sqrt(midscale_units(resolution)) * unit_sigma
 
 
 def ktc_bound(resolution=RESOLUTION, vref=VREF, temperature_c=HOT_C):
@@ -332,9 +351,9 @@ def smallest_mim(pdk, folder):
     return parse_magic(output, netlist.read_text())
 
 
-def mismatch_run(pdk, folder, sizes, samples, seed, draws, smallest):
+def mismatch_run(pdk, library_name, folder, sizes, samples, seed, draws, smallest):
     ngspice = require("ngspice")
-    library = pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+    library = pdk / LIBRARIES[library_name]
     if not library.is_file():
         raise SizeError(f"missing {library}")
     instances = math.ceil(samples / draws)
@@ -362,19 +381,45 @@ def study(args):
 
     work = Path(args.work)
     smallest = smallest_mim(pdk, work / "magic")
-    samples, nominal, smallest_ff = mismatch_run(pdk, work / "ngspice", sizes, args.samples, args.seed, args.draws, smallest)
-    figures = mismatch_figures(samples, nominal, sizes)
+    libraries = {}
+    for name in (DESIGN_LIBRARY, OTHER_LIBRARY):
+        samples, nominal, smallest_ff = mismatch_run(pdk, name, work / name, sizes, args.samples, args.seed, args.draws, smallest)
+        libraries[name] = library_figures(name, pdk, sizes, nominal, mismatch_figures(samples, nominal, sizes), smallest_ff)
 
+    design = libraries[DESIGN_LIBRARY]
+    unit = design["bound_ff"]
+    for entry in libraries.values():
+        entry["midscale_dnl_lsb"] = midscale_dnl(entry["ksigma_pct_um"], entry["kc_ff_um2"], unit)
+
+    result = {
+        "sizes_um": [list(size) for size in sizes],
+        "seeds": [args.seed + draw for draw in range(1, args.draws + 1)],
+        "resolution": RESOLUTION,
+        "vref_v": VREF,
+        "temperature_c": HOT_C,
+        "smallest_mim_um": list(smallest),
+        **{key: value for key, value in design.items() if key != "bound_ff"},
+        "unit_ff": unit,
+        "paper_linearity_ff": PAPER_LINEARITY_FF,
+        "paper_ktc_ff": PAPER_KTC_FF,
+        "other_library": libraries[OTHER_LIBRARY],
+    }
+    check_finite(result)
+    return result
+
+
+def library_figures(name, pdk, sizes, nominal, figures, smallest_ff):
+    """Figures and bounds of one model library, with the largest bound and its name."""
     bounds = {
         "linearity": linearity_bound(figures["ksigma_pct_um"], figures["kc_ff_um2"]),
         "ktc": ktc_bound(),
         "smallest_mim": smallest_ff,
     }
-    unit, set_by = choose_unit(bounds)
-    result = {
-        "sizes_um": [list(size) for size in sizes],
+    bound, set_by = choose_unit(bounds)
+    return {
+        "library": name,
+        "library_file": str(pdk / LIBRARIES[name]),
         "samples_per_size": figures["counts"],
-        "seeds": [args.seed + draw for draw in range(1, args.draws + 1)],
         "nominal_ff": [nominal[index] for index in range(len(sizes))],
         "sigma_pct": figures["spreads_pct"],
         "effective_area_um2": figures["areas_um2"],
@@ -384,45 +429,51 @@ def study(args):
         "ksigma_pct_um": figures["ksigma_pct_um"],
         "ksigma_error_pct_um": figures["ksigma_error_pct_um"],
         "area_exponent": figures["area_exponent"],
-        "resolution": RESOLUTION,
-        "vref_v": VREF,
-        "temperature_c": HOT_C,
         "linearity_bound_ff": bounds["linearity"],
         "ktc_bound_ff": bounds["ktc"],
-        "smallest_mim_um": list(smallest),
         "smallest_mim_ff": bounds["smallest_mim"],
-        "unit_ff": unit,
+        "bound_ff": bound,
         "set_by": set_by,
-        "paper_linearity_ff": PAPER_LINEARITY_FF,
-        "paper_ktc_ff": PAPER_KTC_FF,
     }
-    check_finite(result)
-    return result
 
 
 def check_finite(result):
     for name, value in result.items():
-        if not isinstance(value, str) and not np.all(np.isfinite(np.asarray(value, dtype=float))):
+        if isinstance(value, dict):
+            check_finite(value)
+        elif not isinstance(value, str) and not np.all(np.isfinite(np.asarray(value, dtype=float))):
             raise SizeError(f"{name} is not finite: {value}")
+
+
+def mismatch_lines(prefix, entry, sizes, seeds):
+    labels = ", ".join(size_label(size) for size in sizes)
+    lines = []
+    for index, size in enumerate(sizes):
+        lines.append(f"{prefix}sigma_{size_label(size)} = {entry['sigma_pct'][index]:.4f} %  "
+                     f"(sigma(dC/C) of {entry['samples_per_size'][index]} tt_mm samples about the nominal "
+                     f"{entry['nominal_ff'][index]:.3f} fF, effective area {entry['effective_area_um2'][index]:.3f} um2)")
+    lines += [
+        f"{prefix}kc = {entry['kc_ff_um2']:.4f} fF/um2  (fit of C = Kc (w + dw)(l + dw) to the nominal capacitances at {labels} um, mismatch off)",
+        f"{prefix}dw = {entry['dw_um']:.4f} um  (same fit)",
+        f"{prefix}ksigma = {entry['ksigma_pct_um']:.4f} % um  (Monte Carlo of {MIM} in ngspice, tt_mm, "
+        f"{sum(entry['samples_per_size'])} samples at {labels} um in {len(seeds)} draws, "
+        f"seeds {seeds[0]} to {seeds[-1]}, sigma(dC/C) sqrt((w + dw)(l + dw)) averaged over the sizes, standard error "
+        f"{entry['ksigma_error_pct_um']:.4f}, area exponent {entry['area_exponent']:.3f})",
+        f"{prefix}linearity_bound = {entry['linearity_bound_ff']:.4f} fF  (3 sigma DNL at mid-scale below 0.5 LSB, "
+        f"Cm against Cl of one side, C >= 36 2^(N-2) Ksigma^2 Kc for N = {RESOLUTION})",
+    ]
+    return lines
 
 
 def report(result):
     sizes = [tuple(size) for size in result["sizes_um"]]
-    labels = ", ".join(size_label(size) for size in sizes)
-    lines = []
-    for index, size in enumerate(sizes):
-        lines.append(f"sigma_{size_label(size)} = {result['sigma_pct'][index]:.4f} %  "
-                     f"(sigma(dC/C) of {result['samples_per_size'][index]} tt_mm samples about the nominal "
-                     f"{result['nominal_ff'][index]:.3f} fF, effective area {result['effective_area_um2'][index]:.3f} um2)")
+    seeds = result["seeds"]
+    other = result["other_library"]
+    prefix = f"{other['library']}_library."
+    unit = result["unit_ff"]
+    lines = [f"library = {result['library']}  ({result['library_file']}, which the sign-off simulates, so the unit is designed to it)"]
+    lines += mismatch_lines("", result, sizes, seeds)
     lines += [
-        f"kc = {result['kc_ff_um2']:.4f} fF/um2  (fit of C = Kc (w + dw)(l + dw) to the nominal capacitances at {labels} um, mismatch off)",
-        f"dw = {result['dw_um']:.4f} um  (same fit)",
-        f"ksigma = {result['ksigma_pct_um']:.4f} % um  (Monte Carlo of {MIM} in ngspice, tt_mm, "
-        f"{sum(result['samples_per_size'])} samples at {labels} um in {len(result['seeds'])} draws, "
-        f"seeds {result['seeds'][0]} to {result['seeds'][-1]}, sigma(dC/C) sqrt((w + dw)(l + dw)) averaged over the sizes, standard error "
-        f"{result['ksigma_error_pct_um']:.4f}, area exponent {result['area_exponent']:.3f})",
-        f"linearity_bound = {result['linearity_bound_ff']:.4f} fF  (3 sigma DNL at the 1/8 transitions below 0.5 LSB, "
-        f"C >= 36 (2^(N-3) - 1) Ksigma^2 Kc for N = {result['resolution']})",
         f"paper_linearity_bound = {result['paper_linearity_ff']:.2f} fF  (reference paper, Section 3.6, comparison only)",
         f"ktc_bound = {result['ktc_bound_ff']:.4f} fF  (2 kT / (2^(N-2) C) below LSB^2/12 at {result['temperature_c']:g} C, "
         f"LSB = 2 Vref / 2^N with Vref = {result['vref_v']:g} V)",
@@ -430,8 +481,17 @@ def report(result):
         f"smallest_mim = {size_label(result['smallest_mim_um'])} um  (Magic's sky130 generator asked for "
         f"{PROBE_SIDE_UM:g}x{PROBE_SIDE_UM:g} um, extracted, and its defaults' wmin and lmin)",
         f"smallest_mim_c = {result['smallest_mim_ff']:.4f} fF  (ngspice on the kit model at that size, mismatch off)",
-        f"unit = {result['unit_ff']:.4f} fF  (largest of the linearity bound, the kT/C bound and the smallest MIM)",
+        f"unit = {unit:.4f} fF  (largest of the linearity bound, the kT/C bound and the smallest MIM)",
         f"set_by = {result['set_by']}  (the bound that gives the unit)",
+        f"midscale_dnl = {result['midscale_dnl_lsb']:.4f} LSB  (3 sigma DNL at codes 511 and 512 with the {unit:.4f} fF unit)",
+        f"{other['library']}_library = {other['library_file']}  (comparison only, same Monte Carlo, sizes and seeds)",
+    ]
+    lines += mismatch_lines(prefix, other, sizes, seeds)
+    lines += [
+        f"{prefix}ktc_bound = {other['ktc_bound_ff']:.4f} fF  (same rule, independent of the library)",
+        f"{prefix}smallest_mim_c = {other['smallest_mim_ff']:.4f} fF  (the {size_label(result['smallest_mim_um'])} um MIM in this library, mismatch off)",
+        f"{prefix}set_by = {other['set_by']}  (the largest bound under this library, {other['bound_ff']:.4f} fF)",
+        f"{prefix}midscale_dnl = {other['midscale_dnl_lsb']:.4f} LSB  (3 sigma DNL at codes 511 and 512 with the {unit:.4f} fF unit)",
     ]
     return "\n".join(lines)
 

@@ -8,17 +8,21 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from belcap import size
+from belcap import mismatch, size
 
 CASES = Path(__file__).parent / "cases"
-RECORDED_LOG = CASES / "size_mim_tt_mm" / "ngspice_log.txt"
+RECORDED_LOGS = {
+    "combined": CASES / "size_mim_tt_mm" / "ngspice_log.txt",
+    "ngspice": CASES / "size_mim_tt_mm_ngspice_library" / "ngspice_log.txt",
+}
 MAGIC_CASE = CASES / "size_smallest_mim"
 DEFAULT_SIZES = [(2.0, 2.0), (4.0, 4.0), (8.0, 8.0)]
 CAT = shutil.which("cat")
+GREP = shutil.which("grep")
 
 
-def recorded_log():
-    return RECORDED_LOG.read_text()
+def recorded_log(library="combined"):
+    return RECORDED_LOGS[library].read_text()
 
 
 def parse_recorded(log):
@@ -53,13 +57,36 @@ def test_ktc_bound_follows_temperature_and_reference():
 # linearity bound
 
 def test_linearity_bound_by_hand():
-    # 36 (2^7 - 1) (0.0047 um)^2 (2 fF/um2) = 4572 x 4.418e-5 fF
-    assert size.linearity_bound(0.47, 2.0, resolution=10) == pytest.approx(0.20199, rel=1e-4)
+    # 36 (2^8) (0.0047 um)^2 (2 fF/um2) = 9216 x 4.418e-5 fF
+    assert size.linearity_bound(0.47, 2.0, resolution=10) == pytest.approx(0.40716, rel=1e-4)
 
 
 def test_linearity_bound_grows_with_resolution():
     assert size.linearity_bound(0.47, 2.0, resolution=11) == pytest.approx(
-        size.linearity_bound(0.47, 2.0, resolution=10) * 255 / 127)
+        size.linearity_bound(0.47, 2.0, resolution=10) * 2)
+
+
+def test_midscale_dnl_by_hand():
+    # 3 sqrt(256) x 2.8 % um / sqrt(9.245 fF / 2 fF/um2) = 48 x 0.028 x 0.46512 LSB
+    assert size.midscale_dnl(2.8, 2.0, 9.245, resolution=10) == pytest.approx(0.62512, rel=1e-4)
+
+
+@pytest.mark.parametrize("ksigma", [0.47, 2.8])
+def test_midscale_dnl_is_half_an_lsb_at_the_bound(ksigma):
+    bound = size.linearity_bound(ksigma, 2.0)
+    assert size.midscale_dnl(ksigma, 2.0, bound) == pytest.approx(0.5, rel=1e-12)
+    assert size.midscale_dnl(ksigma, 2.0, bound * 1.01) < 0.5 < size.midscale_dnl(ksigma, 2.0, bound * 0.99)
+
+
+def test_linearity_bound_against_behavioural_monte_carlo():
+    # a unit at the bound must give 3 sigma of 0.5 LSB at the worst DNL code of belcap mismatch,
+    # which is mid-scale, so a bound on the 127 units of the 1/8 transitions reads 0.71 LSB here
+    bound = size.linearity_bound(2.8, 2.0)
+    unit_sigma = 0.028 * math.sqrt(2.0 / bound)
+    spread, code = mismatch.summary(mismatch.monte_carlo("split", 500, unit_sigma, seed=1))["dnl_sigma"]
+    assert code in (511, 512)
+    assert 3 * spread == pytest.approx(0.5, rel=0.05)
+    assert (spread / unit_sigma) ** 2 == pytest.approx(size.midscale_units(), rel=0.1)
 
 
 # Ksigma
@@ -95,6 +122,57 @@ def test_ksigma_of_recorded_ngspice_run():
 
     # 600 samples hold Ksigma to about 3 % of the model's 0.47 % um
     assert figures["ksigma_pct_um"] == pytest.approx(0.47, rel=0.10)
+
+
+def test_ksigma_of_recorded_ngspice_library_run():
+    samples, nominal, smallest = parse_recorded(recorded_log("ngspice"))
+    assert [len(values) for values in samples.values()] == [200, 200, 200]
+
+    # 2 (w - 0.025)(l - 0.025) + 0.38 (w + l - 0.05) fF in this library's model
+    assert [nominal[index] for index in range(3)] == pytest.approx([9.30225, 34.62225, 133.26225], rel=1e-6)
+    assert smallest == pytest.approx(9.30225, rel=1e-6)
+    figures = size.mismatch_figures(samples, nominal, DEFAULT_SIZES)
+    assert figures["kc_ff_um2"] == pytest.approx(2.0, rel=0.01)
+
+    # the model's 2.8 % um over sqrt((w - 0.025)(l - 0.025)), taken to the fitted effective areas, is
+    # 2.95 % um on average, and this run sits 2.7 standard errors below it
+    model = np.mean([2.8 * math.sqrt(area) / (width - 0.025) for area, (width, _) in zip(figures["areas_um2"], DEFAULT_SIZES)])
+    assert model == pytest.approx(2.95, abs=0.01)
+    assert figures["ksigma_pct_um"] == pytest.approx(model, rel=0.10)
+
+
+def test_29_samples_are_too_few():
+    samples, nominal = model_samples(0.47, 29, seed=10)
+    with pytest.raises(size.SizeError, match="has 29 samples, too few for a sigma"):
+        size.mismatch_figures(samples, nominal, DEFAULT_SIZES)
+
+
+def test_30_samples_are_enough():
+    samples, nominal = model_samples(0.47, 30, seed=10)
+    assert size.mismatch_figures(samples, nominal, DEFAULT_SIZES)["counts"] == [30, 30, 30]
+
+
+def offset_samples(factor, sign):
+    # samples of the 2x2 size moved so that their mean sits factor times the limit of 5 standard errors from nominal
+    samples, nominal = model_samples(0.47, 200, seed=11)
+    relative = samples[0] / nominal[0] - 1
+    relative -= relative.mean()
+    limit = 5 * np.std(relative, ddof=1) / math.sqrt(len(relative))
+    samples[0] = nominal[0] * (1 + relative + sign * factor * limit)
+    return samples, nominal
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sample_mean_past_the_limit_fails(sign):
+    samples, nominal = offset_samples(1.01, sign)
+    with pytest.raises(size.SizeError, match="sample mean sits"):
+        size.mismatch_figures(samples, nominal, DEFAULT_SIZES)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sample_mean_inside_the_limit_passes(sign):
+    samples, nominal = offset_samples(0.99, sign)
+    assert size.mismatch_figures(samples, nominal, DEFAULT_SIZES)["counts"] == [200, 200, 200]
 
 
 # smallest MIM
@@ -137,7 +215,8 @@ def test_bad_bound_fails(value):
 
 def test_linearity_moving_past_the_smallest_mim():
     # Ksigma at which the linearity bound meets the 9.245 fF MIM, then just either side of it
-    crossing = 100 * math.sqrt(9.245 / (36 * 127 * 2.0))
+    crossing = 100 * math.sqrt(9.245 / (36 * 256 * 2.0))
+    assert crossing == pytest.approx(2.2396, rel=1e-4)
     for factor, expected in [(0.999, "smallest_mim"), (1.001, "linearity")]:
         bounds = {"linearity": size.linearity_bound(crossing * factor, 2.0), "ktc": size.ktc_bound(), "smallest_mim": 9.245}
         assert size.choose_unit(bounds)[1] == expected
@@ -166,9 +245,10 @@ def test_missing_ngspice_output_fails():
         parse_recorded("")
 
 
+@pytest.mark.parametrize("library", RECORDED_LOGS)
 @pytest.mark.parametrize("bad", ["abc", "nan", "9.2e-15e3", "-9.2e-15"])
-def test_garbled_ngspice_output_fails(bad):
-    log = re.sub(r"^c_1_7 = \S+$", f"c_1_7 = {bad}", recorded_log(), count=1, flags=re.MULTILINE)
+def test_garbled_ngspice_output_fails(bad, library):
+    log = re.sub(r"^c_1_7 = \S+$", f"c_1_7 = {bad}", recorded_log(library), count=1, flags=re.MULTILINE)
     assert f"c_1_7 = {bad}\n" in log
     with pytest.raises(size.SizeError):
         parse_recorded(log)
@@ -182,33 +262,39 @@ CUTS = {
 }
 
 
+@pytest.mark.parametrize("library", RECORDED_LOGS)
 @pytest.mark.parametrize("cut", CUTS)
-def test_truncated_ngspice_output_fails(cut):
-    log = recorded_log()
+def test_truncated_ngspice_output_fails(cut, library):
+    log = recorded_log(library)
     with pytest.raises(size.SizeError):
         parse_recorded(log[: CUTS[cut](log)])
 
 
-def test_outlying_sample_fails():
+@pytest.mark.parametrize("library", RECORDED_LOGS)
+def test_outlying_sample_fails(library):
     # a garbled exponent in one sample still parses, so the spread of the others has to catch it
-    log = recorded_log()
+    log = recorded_log(library)
     start = log.index("draw 3 seed 1003")
-    log = log[:start] + re.sub(r"^c_0_3 = 9\.(\d+)e-15$", r"c_0_3 = 9.\1e-14", log[start:], count=1, flags=re.MULTILINE)
+    tail, changed = re.subn(r"^c_0_3 = (\d\.\d+)e-15$", r"c_0_3 = \1e-14", log[start:], count=1, flags=re.MULTILINE)
+    assert changed == 1
+    log = log[:start] + tail
     samples, nominal, _ = parse_recorded(log)
     with pytest.raises(size.SizeError, match="outlier"):
         size.mismatch_figures(samples, nominal, DEFAULT_SIZES)
 
 
-def test_unreproduced_seed_fails():
-    lines = recorded_log().splitlines()
+@pytest.mark.parametrize("library", RECORDED_LOGS)
+def test_unreproduced_seed_fails(library):
+    lines = recorded_log(library).splitlines()
     repeat = lines.index("repeat 1 seed 1001")
     lines[repeat + 1] = lines[repeat + 1].replace("e-15", "1e-15")
     with pytest.raises(size.SizeError, match="same seed"):
         parse_recorded("\n".join(lines))
 
 
-def test_draw_that_repeats_the_first_fails():
-    log = recorded_log()
+@pytest.mark.parametrize("library", RECORDED_LOGS)
+def test_draw_that_repeats_the_first_fails(library):
+    log = recorded_log(library)
     first = log.index("draw 1 seed 1001")
     second = log.index("draw 2 seed 1002")
     third = log.index("draw 3 seed 1003")
@@ -231,16 +317,29 @@ def test_deck_sets_a_seed_before_every_draw():
 
 def fake_kit(root):
     (root / "sky130A" / "libs.tech" / "magic").mkdir(parents=True)
-    (root / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
     (root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc").write_text("")
-    (root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice").write_text("")
+    for library in size.LIBRARIES.values():
+        (root / "sky130A" / library).parent.mkdir(parents=True)
+        (root / "sky130A" / library).write_text("")
 
 
 def fake_tool(folder, name, script):
+    # every fake tool notes its start, so that a test can tell that a check stopped the command before any tool ran
     folder.mkdir(exist_ok=True)
     path = folder / name
-    path.write_text("#!/bin/sh\n" + script)
+    path.write_text(f"#!/bin/sh\necho {name} >> {folder.parent / 'started'}\n" + script)
     path.chmod(0o755)
+
+
+def fake_ngspice(folder, broken=None, script=""):
+    # the deck of each library gets that library's recorded run, and the broken library gets script instead
+    bodies = {library: script if library == broken else f"{CAT} {log}\n" for library, log in RECORDED_LOGS.items()}
+    fake_tool(folder, "ngspice", f"if {GREP} -q libs.tech/ngspice/ \"$2\"; then\n{bodies['ngspice']}else\n{bodies['combined']}fi\n")
+
+
+def started(tmp_path):
+    marker = tmp_path / "started"
+    return marker.read_text().split() if marker.exists() else []
 
 
 @pytest.fixture
@@ -254,26 +353,62 @@ def fake_tools(tmp_path, monkeypatch):
 
 
 def test_command_on_recorded_runs(tmp_path, fake_tools, capsys):
-    fake_tool(fake_tools, "ngspice", f"{CAT} {RECORDED_LOG}\n")
+    fake_ngspice(fake_tools)
     result = tmp_path / "size.json"
     assert size.main(["--work", str(tmp_path / "work"), "--json", str(result)]) == 0
+    assert started(tmp_path) == ["magic", "ngspice", "ngspice"]
+    for library in size.LIBRARIES:
+        deck = (tmp_path / "work" / library / "mim_mismatch.sp").read_text()
+        assert f".lib {tmp_path / 'pdk' / 'sky130A' / size.LIBRARIES[library]} tt_mm" in deck
+
     figures = json.loads(result.read_text())
+    assert figures["library"] == "combined"
     assert figures["set_by"] == "smallest_mim"
     assert figures["unit_ff"] == pytest.approx(9.245, rel=1e-6)
+    assert figures["ksigma_pct_um"] == pytest.approx(0.4492, abs=1e-4)
+    assert figures["linearity_bound_ff"] == pytest.approx(0.3718, abs=1e-4)
+    assert figures["midscale_dnl_lsb"] == pytest.approx(0.1003, abs=1e-4)
     for key in ["ksigma_pct_um", "linearity_bound_ff", "ktc_bound_ff", "smallest_mim_ff", "unit_ff"]:
         assert math.isfinite(figures[key]) and figures[key] > 0
+
+    # the ngspice library's figures, where linearity would set the unit and the chosen unit misses 0.5 LSB
+    other = figures["other_library"]
+    assert other["library"] == "ngspice"
+    assert other["smallest_mim_ff"] == pytest.approx(9.30225, rel=1e-6)
+    assert other["ksigma_pct_um"] == pytest.approx(2.7345, abs=1e-4)
+    assert other["linearity_bound_ff"] == pytest.approx(13.802, abs=1e-3)
+    assert other["ktc_bound_ff"] == figures["ktc_bound_ff"]
+    assert (other["set_by"], other["bound_ff"]) == ("linearity", other["linearity_bound_ff"])
+    assert other["midscale_dnl_lsb"] == pytest.approx(0.6109, abs=1e-4)
+    assert other["midscale_dnl_lsb"] == pytest.approx(0.5 * math.sqrt(other["linearity_bound_ff"] / figures["unit_ff"]))
+
     printed = capsys.readouterr().out
     assert "ksigma = " in printed and "17.44 fF" in printed and "5.21 fF" in printed
+    assert "library = combined  (" in printed and "which the sign-off simulates" in printed
+    assert "ngspice_library.ksigma = 2.7345 % um" in printed
+    assert "ngspice_library.linearity_bound = 13.8022 fF" in printed
+    assert "ngspice_library.set_by = linearity" in printed
+    assert "ngspice_library.midscale_dnl = 0.6109 LSB" in printed
 
 
-@pytest.mark.parametrize("script", ["exit 1\n", "echo 'Error: no such device'\nexit 1\n", "exit 0\n",
-                                    f"{shutil.which('head')} -c 9000 {RECORDED_LOG}\n"])
-def test_command_fails_on_a_broken_ngspice_run(tmp_path, fake_tools, script, capsys):
-    fake_tool(fake_tools, "ngspice", script)
+@pytest.mark.parametrize("broken", RECORDED_LOGS)
+@pytest.mark.parametrize("script", ["exit 1\n", "echo 'Error: no such device'\nexit 1\n", "exit 0\n", "head"])
+def test_command_fails_on_a_broken_ngspice_run(tmp_path, fake_tools, script, broken, capsys):
+    if script == "head":
+        script = f"{shutil.which('head')} -c 9000 {RECORDED_LOGS[broken]}\n"
+    fake_ngspice(fake_tools, broken, script)
     result = tmp_path / "size.json"
     assert size.main(["--work", str(tmp_path / "work"), "--json", str(result)]) != 0
     assert not result.exists()
     assert "belcap size:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("library", RECORDED_LOGS)
+def test_command_fails_without_a_library(tmp_path, fake_tools, library, capsys):
+    fake_ngspice(fake_tools)
+    (tmp_path / "pdk" / "sky130A" / size.LIBRARIES[library]).unlink()
+    assert size.main(["--work", str(tmp_path / "work")]) != 0
+    assert f"missing {tmp_path / 'pdk' / 'sky130A' / size.LIBRARIES[library]}" in capsys.readouterr().err
 
 
 def test_command_fails_without_ngspice(tmp_path, fake_tools, capsys):
@@ -289,7 +424,7 @@ def test_command_fails_without_magic(tmp_path, fake_tools, capsys):
 
 def test_command_fails_when_magic_extracts_nothing(tmp_path, fake_tools, capsys):
     fake_tool(fake_tools, "magic", f"{CAT} {MAGIC_CASE / 'magic_log.txt'}\n")
-    fake_tool(fake_tools, "ngspice", f"{CAT} {RECORDED_LOG}\n")
+    fake_ngspice(fake_tools)
     assert size.main(["--work", str(tmp_path / "work")]) != 0
     assert "no extracted netlist" in capsys.readouterr().err
 
@@ -299,13 +434,30 @@ def test_command_fails_without_kit(tmp_path, monkeypatch):
     assert size.main(["--work", str(tmp_path / "work")]) != 0
 
 
-@pytest.mark.parametrize("options", [["--samples", "10"], ["--sizes", "2"], ["--sizes", "2,abc"], ["--draws", "1"]])
-def test_command_refuses_too_little_data(tmp_path, fake_tools, options):
-    fake_tool(fake_tools, "ngspice", f"{CAT} {RECORDED_LOG}\n")
-    assert size.main(["--work", str(tmp_path / "work")] + options) != 0
+@pytest.mark.parametrize("options, message", [
+    (["--samples", "29"], "at least 30 samples a size in two draws or more"),
+    (["--draws", "1"], "at least 30 samples a size in two draws or more"),
+    (["--sizes", "2"], "Ksigma needs two sizes or more"),
+    (["--sizes", "2,2"], "Ksigma needs two sizes or more"),
+    (["--sizes", "2,abc"], "size 'abc' is neither W nor WxL in um"),
+    (["--sizes", "2,4x-4"], "size '4x-4' is not positive"),
+])
+def test_command_refuses_too_little_data(tmp_path, fake_tools, options, message, capsys):
+    fake_ngspice(fake_tools)
+    assert size.main(["--work", str(tmp_path / "work")] + options) == 1
+    assert f"belcap size: {message}" in capsys.readouterr().err
+    assert started(tmp_path) == []
 
 
-# tool run, ngspice and Magic on PATH (CI has both), a few seconds
+@pytest.mark.parametrize("options", [["--samples", "30", "--draws", "2"], ["--sizes", "2,4"]])
+def test_command_takes_just_enough_data(tmp_path, fake_tools, options):
+    # the recorded runs hold 40 instances of 2x2, 4x4 and 8x8 um in five draws, more than either of these asks for
+    fake_ngspice(fake_tools)
+    assert size.main(["--work", str(tmp_path / "work")] + options) == 0
+    assert started(tmp_path) == ["magic", "ngspice", "ngspice"]
+
+
+# tool run, ngspice and Magic on PATH (CI has both), about 20 s of one core, most of it ngspice reading its own library
 
 def test_tool_run_small(tmp_path):
     result = tmp_path / "size.json"
@@ -316,3 +468,7 @@ def test_tool_run_small(tmp_path):
     assert figures["smallest_mim_ff"] == pytest.approx(9.245, rel=1e-4)
     assert figures["ksigma_pct_um"] == pytest.approx(0.47, rel=0.3)
     assert figures["set_by"] == "smallest_mim"
+    other = figures["other_library"]
+    assert other["smallest_mim_ff"] == pytest.approx(9.30225, rel=1e-4)
+    assert other["ksigma_pct_um"] == pytest.approx(2.95, rel=0.3)
+    assert other["set_by"] == "linearity"

@@ -1,28 +1,43 @@
 # DAC sizing and energy study
 
-The split tri-level DAC is sized and its energy is counted with the methods of the reference paper, "High Energy Efficiency and Linearity Switching Scheme Without Reset Energy for SAR ADC" (sections 3.3, 3.4 and 3.6), applied to the SKY130 MIM capacitor and to the accounting of the architecture document, Belcap front end and sizing tool (section Energy accounting). Every figure below was printed by the command named with it, as `make` runs it on 2026-12-24, and the outputs stand in build/study/.
+The split tri-level DAC is sized and its energy is counted with the methods of the reference paper, "High Energy Efficiency and Linearity Switching Scheme Without Reset Energy for SAR ADC" (sections 3.3, 3.4 and 3.6), applied to the SKY130 MIM capacitor and to the accounting of the front-end description, section Energy accounting. Every figure below was printed by the command named with it, as `make` runs it (2026-12-24, and 2026-12-25 for the section Unit capacitor), and the outputs stand in build/study/.
 
 ## Unit capacitor
 
-`belcap size` finds the matching of sky130_fd_pr__cap_mim_m3_1 by a Monte Carlo run in ngspice on the kit's tt_mm models, with mismatch on and process variation off. One ngspice process holds 40 capacitors of each size and redraws them five times with fixed seeds (1001 to 1005), so each size has 200 samples. The capacitance of each sample is read from an .ac analysis at 1 MHz.
+The kit ships two model libraries with sky130_fd_pr__cap_mim_m3_1, the combined library (libs.tech/combined/sky130.lib.spice) and the ngspice library (libs.tech/ngspice/sky130.lib.spice), and their MIM mismatch differs about sixfold. The unit is designed to the combined library, because the sign-off simulates it. `belcap size` runs the ngspice library by the same method, sizes and seeds and prints its figures beside those of the design.
 
-| size | nominal | sigma(dC/C) |
+`belcap size` finds the matching of the MIM by a Monte Carlo run in ngspice on the tt_mm section of each library, with mismatch on and process variation off. One ngspice process for each library holds 40 capacitors of each size and redraws them five times with fixed seeds (1001 to 1005), so each size has 200 samples. The capacitance of each sample is read from an .ac analysis at 1 MHz.
+
+| size | nominal, combined | sigma(dC/C), combined | nominal, ngspice | sigma(dC/C), ngspice |
+|---|---|---|---|---|
+| 2 x 2 um | 9.245 fF | 0.202 % | 9.302 fF | 1.303 % |
+| 4 x 4 um | 34.445 fF | 0.115 % | 34.622 fF | 0.661 % |
+| 8 x 8 um | 132.845 fF | 0.054 % | 133.262 fF | 0.324 % |
+
+The nominal values of each library are fitted to C = Kc (W + dW)(L + dW). Ksigma is sigma(dC/C) times the square root of that effective area, averaged over the sizes.
+
+| figure | combined | ngspice |
 |---|---|---|
-| 2 x 2 um | 9.245 fF | 0.202 % |
-| 4 x 4 um | 34.445 fF | 0.115 % |
-| 8 x 8 um | 132.845 fF | 0.054 % |
+| Kc | 2.000 fF/um² | 2.003 fF/um² |
+| dW | 0.150 um | 0.157 um |
+| Ksigma | 0.449 % um | 2.734 % um |
+| standard error of Ksigma | 0.013 % um | 0.079 % um |
+| fitted exponent of sigma against area | -0.497 | -0.523 |
 
-The nominal values fit C = Kc (W + 0.15 um)(L + 0.15 um) with Kc = 2.00 fF/um², and sigma falls with the square root of that effective area (fitted exponent -0.497). Ksigma is 0.449 % um with a standard error of 0.013 % um, 4.4 % below the 0.47 % um of the model's own mismatch formula.
+In the combined library Ksigma is 4.4 % below the 0.47 % um of the model's own mismatch formula. The ngspice library's model scales its mismatch of 2.8 % um with (W - 0.025 um)(L - 0.025 um) while its nominal capacitance carries a perimeter term. On the fitted areas its formula therefore gives 3.06 % um at 2 x 2 um and 2.86 % um at 8 x 8 um, 2.95 % um on average, and the run lies 7 % (2.7 standard errors) below that.
 
-| bound | value | rule |
-|---|---|---|
-| linearity | 0.18 fF | three sigma of DNL at the 1/8, 3/8, 5/8 and 7/8 transitions within 0.5 LSB, C of at least 36 (2^(N-3) - 1) Ksigma² Kc |
-| kT/C | 0.12 fF | 2kT/C of the 256 units of a side below LSB²/12 at 85 C, LSB = 2 Vref/1024 |
-| smallest MIM | 9.245 fF | 2.0 um by 2.0 um, the smallest square that Magic's generator draws, capacitance from the kit model |
+The linearity bound holds three sigma of the DNL at the worst transition within 0.5 LSB. Each side divides by its own total, so at mid-scale (codes 511 and 512) the whole Cm of one side is traded against the Cl of the same side, and the code width carries the mismatch of 2^(N-2) = 256 units. The behavioural Monte Carlo (section Mismatch) finds its largest DNL spread there, 0.159 LSB at a unit sigma0/C of 1 %, close to the 16 sigma0 of 256 units. The 127 units traded at the 1/8 transitions would give a bound half as large. With sigma(dC/C) = Ksigma (Kc/C)^½ of the unit, the bound is C of at least 36 × 2^(N-2) Ksigma² Kc.
 
-The unit is 9.245 fF and is set by the smallest MIM, 50 times above the linearity bound. The DNL bound takes the mismatch of 127 units at the 1/8 transitions, where the 64-unit group of one side is traded against the 63 lower units of the other. The mismatch of the totals of each side is neglected here, as in the reference paper.
+| bound | combined | ngspice | rule |
+|---|---|---|---|
+| linearity | 0.372 fF | 13.802 fF | three sigma of the mid-scale DNL within 0.5 LSB, C of at least 36 × 2^(N-2) Ksigma² Kc |
+| kT/C | 0.122 fF | 0.122 fF | 2kT/C of the 256 units of a side below LSB²/12 at 85 C, LSB = 2 Vref/1024 |
+| smallest MIM | 9.245 fF | 9.302 fF | 2.0 um by 2.0 um, the smallest square that Magic's generator draws, capacitance from the library's model |
+| largest | smallest MIM | linearity | |
 
-The reference paper gives 17.44 fF and 5.21 fF for the two bounds. Its linearity bound implies a product Ksigma² Kc of about 3.8e-3 fF, which is 4.4 % um at 2 fF/um² and so a process with about ten times worse matching than the SKY130 MIM. Its own kT/C relation with a 1 V swing at 300 K gives 52.1 fF for the whole array, exactly ten times its stated figure, which the text does not explain. The two bounds are therefore compared only, and neither sets the unit.
+The unit is 9.245 fF and is set by the smallest MIM under the combined library, 25 times above its linearity bound. Three sigma of the mid-scale DNL is then 0.100 LSB. Under the ngspice library the linearity bound of 13.802 fF would set the unit instead, and the 9.245 fF unit gives a three-sigma mid-scale DNL of 0.611 LSB, 22 % over the 0.5 LSB limit.
+
+The reference paper gives 17.44 fF and 5.21 fF for the two bounds. Its analysis neglects the mismatch of the side totals, and read with the 127 units of the 1/8 transitions its linearity bound implies a product Ksigma² Kc of about 3.8e-3 fF. That is 4.4 % um at 2 fF/um², about ten times the Ksigma of the combined library and 1.6 times that of the ngspice library. Its own kT/C relation with a 1 V swing at 300 K gives 52.1 fF for the whole array, exactly ten times its stated figure, which the text does not explain. The two bounds are therefore compared only, and neither sets the unit.
 
 ## Energy
 
