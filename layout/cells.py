@@ -19,6 +19,7 @@ CUTS = {
     "via3": (0.20, (0.06, 0.09), (0.065, 0.065)),
 }
 CUT_BELOW = {"met1": "mcon", "met2": "via1", "met3": "via2", "met4": "via3"}
+CUT_BETWEEN = {"mcon": ("li", "met1"), "via1": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
 WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.33, "met4": 0.3}
 
 
@@ -37,7 +38,6 @@ class Box:
     @property
     def y(self):
         return (self.bottom + self.top) / 2
-
 
 
 class Device:
@@ -74,25 +74,28 @@ class Canvas:
     def frame(self, x, y, mirror=False):
         """Draw in a frame moved to (x, y) of the current one, mirrored about its vertical axis if asked."""
         saved = self.origin
-        ox, oy, sign = saved
-        self.origin = (ox + sign * x, oy + y, -sign if mirror else sign)
+        origin_x, origin_y, sign = saved
+        self.origin = (origin_x + sign * x, origin_y + y, -sign if mirror else sign)
         yield
         self.origin = saved
 
     def outward(self, left, right):
-        ox, _oy, sign = self.origin
-        return sorted((ox + sign * left, ox + sign * right))
+        origin_x, _origin_y, sign = self.origin
+        return sorted((origin_x + sign * left, origin_x + sign * right))
 
     def inward(self, box):
-        ox, oy, sign = self.origin
-        left, right = sorted(((box.left - ox) * sign, (box.right - ox) * sign))
-        return Box(left, box.bottom - oy, right, box.top - oy)
+        origin_x, origin_y, sign = self.origin
+        left, right = sorted(((box.left - origin_x) * sign, (box.right - origin_x) * sign))
+        return Box(left, box.bottom - origin_y, right, box.top - origin_y)
 
     def master(self, name):
         """The device cell from Magic's GDS, with its diffusion, strips and gate pads in its own frame."""
         if name not in self.masters:
+            path = self.folder / f"{name}.gds"
+            if not path.is_file():
+                raise FileNotFoundError(f"device cell {path} is missing")
             source = db.Layout()
-            source.read(str(self.folder / f"{name}.gds"))
+            source.read(str(path))
             top = source.cell(name)
             cell = self.layout.create_cell(name)
             cell.copy_tree(top)
@@ -110,12 +113,12 @@ class Canvas:
     def place(self, name, x, y, flip=False, mirror=False):
         """Place a device with its diffusion centred on (x, y); flip puts the gate pad below, mirror swaps sides."""
         cell, diff, strips, gates = self.master(name)
-        ox, oy, sign = self.origin
+        origin_x, origin_y, sign = self.origin
         mirror = mirror != (sign < 0)
         rotation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M0,
                     (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}[(flip, mirror)]
         centre = db.DTrans(rotation, db.DVector(0, 0)) * diff.center()
-        trans = db.DTrans(rotation, db.DVector(snap(ox + sign * x - centre.x), snap(oy + y - centre.y)))
+        trans = db.DTrans(rotation, db.DVector(snap(origin_x + sign * x - centre.x), snap(origin_y + y - centre.y)))
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
         def placed(box):
@@ -127,9 +130,9 @@ class Canvas:
     def rect(self, layer, left, bottom, right, top):
         """A rectangle in the current frame; returns it in that frame."""
         x1, x2 = self.outward(left, right)
-        oy = self.origin[1]
+        origin_y = self.origin[1]
         x1, x2 = snap(x1), snap(x2)
-        y1, y2 = sorted((snap(oy + bottom), snap(oy + top)))
+        y1, y2 = sorted((snap(origin_y + bottom), snap(origin_y + top)))
         self.top.shapes(self.layer[layer]).insert(db.DBox(x1, y1, x2, y2))
         return self.inward(Box(x1, y1, x2, y2))
 
@@ -146,13 +149,14 @@ class Canvas:
     def cut(self, kind, x, y, wide="x"):
         """One cut centred on (x, y) with the metal around it; wide names the axis of the wider enclosure."""
         size, (low_narrow, low_wide), (up_narrow, up_wide) = CUTS[kind]
-        lower, upper = {"mcon": ("li", "met1"), "via1": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}[kind]
+        lower, upper = CUT_BETWEEN[kind]
         half = size / 2
         x, y = snap(x), snap(y)
         self.rect(kind, x - half, y - half, x + half, y + half)
         for layer, narrow, broad in ((lower, low_narrow, low_wide), (upper, up_narrow, up_wide)):
-            ex, ey = (broad, narrow) if wide == "x" else (narrow, broad)
-            self.rect(layer, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
+            enclosure_x, enclosure_y = (broad, narrow) if wide == "x" else (narrow, broad)
+            self.rect(layer, x - half - enclosure_x, y - half - enclosure_y,
+                      x + half + enclosure_x, y + half + enclosure_y)
 
     def via(self, lower, upper, x, y, wide="x"):
         """A stack of cuts from metal lower up to metal upper at (x, y)."""
@@ -160,8 +164,8 @@ class Canvas:
             self.cut(CUT_BELOW[layer], x, y, wide)
 
     def label(self, layer, text, x, y):
-        ox, oy, sign = self.origin
-        where = db.DVector(snap(ox + sign * x), snap(oy + y))
+        origin_x, origin_y, sign = self.origin
+        where = db.DVector(snap(origin_x + sign * x), snap(origin_y + y))
         self.top.shapes(self.label_layer[layer]).insert(db.DText(text, db.DTrans(where)))
 
     def tap_line(self, kind, x1, y1, x2, y2, inset=0.1):

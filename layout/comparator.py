@@ -1,4 +1,6 @@
+import argparse
 import sys
+from pathlib import Path
 
 from cells import Canvas
 
@@ -211,25 +213,26 @@ def band_half(canvas):
     canvas.hline("met3", -TRUNK_X, xp_end, XP_Y)
 
     # output nor
-    pa, na = pfet(canvas, "nor_pfet", NOR_A), nfet(canvas, "small_nfet", NOR_A)
-    pb, nb = pfet(canvas, "nor_pfet", NOR_B), nfet(canvas, "small_nfet", NOR_B)
-    gate_join(canvas, pa, na)
-    gate_join(canvas, pb, nb)
-    to_rail(canvas, pa.right, BAND_VDD)
-    canvas.rect("met1", pb.right.left, pb.right.top, pa.left.right, pb.right.top + 0.23)
-    to_rail(canvas, na.left, BAND_VSS)
-    to_rail(canvas, nb.right, BAND_VSS)
-    strip_via(canvas, pb.left)
-    strip_via(canvas, nb.left)
-    riser(canvas, pb.left.x, pb.left.y, out)
-    canvas.rect("met1", na.right.left, min(na.right.bottom, out - 0.16), na.right.right, na.right.top)
-    canvas.via("met1", "met3", na.right.x, out)
-    canvas.hline("met3", pb.left.x, na.right.x, out)
-    ends["out"] = pb.left.x
-    gate_via(canvas, na, NOR_A - 0.45)
+    pfet_a, nfet_a = pfet(canvas, "nor_pfet", NOR_A), nfet(canvas, "small_nfet", NOR_A)
+    pfet_b, nfet_b = pfet(canvas, "nor_pfet", NOR_B), nfet(canvas, "small_nfet", NOR_B)
+    gate_join(canvas, pfet_a, nfet_a)
+    gate_join(canvas, pfet_b, nfet_b)
+    to_rail(canvas, pfet_a.right, BAND_VDD)
+    canvas.rect("met1", pfet_b.right.left, pfet_b.right.top, pfet_a.left.right, pfet_b.right.top + 0.23)
+    to_rail(canvas, nfet_a.left, BAND_VSS)
+    to_rail(canvas, nfet_b.right, BAND_VSS)
+    strip_via(canvas, pfet_b.left)
+    strip_via(canvas, nfet_b.left)
+    riser(canvas, pfet_b.left.x, pfet_b.left.y, out)
+    drain = nfet_a.right
+    canvas.rect("met1", drain.left, min(drain.bottom, out - 0.16), drain.right, drain.top)
+    canvas.via("met1", "met3", drain.x, out)
+    canvas.hline("met3", pfet_b.left.x, drain.x, out)
+    ends["out"] = pfet_b.left.x
+    gate_via(canvas, nfet_a, NOR_A - 0.45)
     riser(canvas, NOR_A - 0.45, GATE_Y, own)
     ends["first"] = NOR_A - 0.45
-    gate_via(canvas, nb, NOR_B + 0.45)
+    gate_via(canvas, nfet_b, NOR_B + 0.45)
     riser(canvas, NOR_B + 0.45, GATE_Y, back)
     ends["second"] = NOR_B + 0.45
     return ends
@@ -421,7 +424,7 @@ def inverters(canvas, tracks):
     return vdd, vss
 
 
-def main(devices, out):
+def draw(devices, out):
     canvas = Canvas("comparator", devices)
     inverter_y = 2.0
     tracks = {bit: inverter_y + 3.2 + 0.7 * (BITS - 1 - bit) for bit in range(BITS)}
@@ -471,5 +474,18 @@ def main(devices, out):
     canvas.write(out)
 
 
+def main():
+    parser = argparse.ArgumentParser(description="Place and wire the comparator from Magic's device cells.")
+    parser.add_argument("devices", help="folder of the device GDS files that layout/comparator_devices.tcl writes")
+    parser.add_argument("out", help="GDS file to write")
+    arguments = parser.parse_args()
+    if not Path(arguments.devices).is_dir():
+        parser.error(f"device folder {arguments.devices} does not exist")
+    try:
+        draw(arguments.devices, arguments.out)
+    except FileNotFoundError as error:
+        sys.exit(f"{parser.prog}: error: {error}")
+
+
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main()
