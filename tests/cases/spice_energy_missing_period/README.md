@@ -1,1 +1,0 @@
-ngspice_log.txt and record.txt are the output of the deck that `belcap energy --spice` writes for one conversion of the 3-bit split array without parasitics (VINP 0.65 V, VINN 0.35 V, code 5), recorded on sky130A. The record was then cut after 420 samples, before the end of the last period, and the row count in the log was changed to match.
