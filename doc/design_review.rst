@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-This table lists the failing cases found in the design of the Belcap front end, each with its severity, its fix and the test or run that is to show it. Rows 1 to 10 follow the ten findings of the design review of the front-end plan in order, and rows 11 to 15 are the five cases of a second review of the plan.
+This table lists the failing cases found in reviews of the design of the Belcap front end, each with its severity, its fix and the test or run that is to show it. Rows 1 to 10 come from the first review of the design, rows 11 to 15 from a second one, and rows 16 to 24 from a review of the changed design after the first comparator was drawn. Row 24 was found by the schematic studies of comparator candidates rather than by that review.
 
-The design is the one described in the architecture document, Belcap front end and sizing tool, and the limits are those of the specification of the 10-bit 1 MS/s SAR front end at 1.0 V. A fix that names a section refers to the architecture document.
+The design is the one described in the front-end description (Belcap front end), and the limits are those of the specification of the 10-bit 1 MS/s SAR front end at 1.0 V. A fix that names a section refers to the front-end description.
 
 The first landing builds only the comparator cell, with its schematic, its layout and two signoff benches. The noise bench measures the integration window of the comparator in a transient run and integrates the .noise density of a replica of its input pair, biased at the comparator's own voltages in that window, over a bandwidth of 1/(2T) (signoff row noise). The decision bench finds the trip point and applies 0.88 mV of either sign at common modes from 0 V to 0.5 V in 0.1 V steps (signoff row decision). Both rows are met at all three corners on the extracted comparator in the signoff run of 2026-12-24. The trim bench runs belcap trim on 40 mismatch samples at each corner (signoff rows offset_trimmed and trim_range); both rows miss on the drawn comparator. The DAC, the drivers, the switches, the front end, the belcap weights and loop commands, the carry, dnl and inl benches and the crossing runs do not exist yet. A test that does not exist yet is listed as future work.
 
@@ -32,14 +32,14 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - A trim step on the integration nodes scales with I/gm of the input pair. It is 2.4 to 2.8 times larger at ff 85 C than at ss -40 C and 14 to 25 % larger at 0.1 V than at 0.5 V common mode. With a 1.6 mV step at ff the half range at ss is 9 mV, short of the 15 mV that three sigma of 5 mV needs.
      - serious
      - The untrimmed offset is held to about 3 mV rms with a pair of about 16 times the area of a 4 um by 0.35 um device. The step is at most 2 mV at ff and low common mode, and the trimmed offset is measured at 0.5 V and 0.1 V common mode. A trim bank on the top plates is the fallback (section Comparator).
-     - Covered by the offset_trimmed and trim_range rows (bench trim, 40 samples at each corner), which both miss on the drawn comparator: the untrimmed offset is 3.3 to 4.9 mV rms, about half of it from the latch pfets, and the 3-sigma coverage is 1.29 to 2.22 of the half range (comparator datasheet, section Trim). Both rows stay in pending. The planted faults of a 20 % wider input pfet and a halved trim capacitor are written as patches and were run on patched copies (comparator datasheet, section Planted faults); their fault entries wait until the rows pass on the clean comparator.
+     - Covered by the offset_trimmed and trim_range rows (bench trim, 40 samples at each corner), which both miss on the drawn comparator: the untrimmed offset is 3.3 to 4.9 mV rms, about half of it from the latch pfets, and the 3-sigma coverage is 1.29 to 2.22 of the half range (comparator datasheet, section Trim). Both rows stay in pending. The planted faults of a 20 % wider input pfet and a halved trim capacitor are written as patches and were run on patched copies (comparator design study, section Planted faults); their fault entries wait until the rows pass on the clean comparator.
    * - 4
      - A bisection that stops at the flip leaves up to a full step of residual offset. At a 1.6 mV step 38 % of the samples end above 1 mV, and single decisions under 0.5 mV rms of trnoise leave up to 3.5 mV.
      - serious
      - The search and the residual run without trnoise. The residual is measured as a threshold, and the nearer of the two codes about the flip is kept.
      - Covered by belcap trim and its tests, which keep the nearer code for a zero crossing just above and just below a code's threshold and fail a transfer that is not monotonic. Where the untrimmed offset lies within the half range, the residual at 0.5 V is at most 0.41 mV at tt and 0.59 mV at ff. The offset_trimmed row still misses, for the reason of row 12.
    * - 5
-     - The first energy figure of the plan (13.21 C Vref²) credited returned Vcm charge that the row counts as zero (18.48 C Vref² for the same moves). It also left out the charge that steps 2 to 9 move between the Cm and Cl top plates, which the reset or the next sampling draws back from Vref (63.75 C Vref²). Whole cycles give 82.2 C Vref² ideal, 0.76 pJ at 9.25 fF, and 1.11 to 1.18 pJ with the parasitics of the reference paper.
+     - The first energy figure of the design (13.21 C Vref²) credited returned Vcm charge that the row counts as zero (18.48 C Vref² for the same moves). It also left out the charge that steps 2 to 9 move between the Cm and Cl top plates, which the reset or the next sampling draws back from Vref (63.75 C Vref²). Whole cycles give 82.2 C Vref² ideal, 0.76 pJ at 9.25 fF, and 1.11 to 1.18 pJ with the parasitics of the reference paper.
      - serious
      - One accounting serves belcap energy, its ngspice count and the row. It counts whole cycles and integrates each reference over each clock period, clipped at zero. Cpb is held to 5 % of C and Cpt to 8 % of Ctot (0.92 pJ). The study also reports net figures and looks for a cheaper reset (section Energy accounting).
      - Not built yet. It will be covered by the energy row and by the agreement of belcap energy with ngspice within 10 %.
@@ -93,6 +93,51 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - serious
      - The noise bench measures T in a transient run at each common mode and corner and integrates the input density over 1/(2T). Transient benches take a white trnoise source of the same density, whose amplitude follows from the noise figure and T (comparator datasheet, section Figures).
      - Covered by the noise row and by a pytest hand calculation of the integral for white noise. The trnoise conversion is checked by a second simulation (benches/trnoise_window.sp), and one point by decision counts of the extracted comparator under that trnoise (benches/noise_counts.sp, tt at 0.5 V: 170 of 200 decisions high at one sigma above the trip point, which gives 0.118 mV against the figure of 0.123 mV). ngspice has no transient noise of devices, so the counts check the window and the bandwidth, not the .noise density itself.
+   * - 16
+     - At ss -40 C the sign-off applies the kit's high capacitance, and the unit MIM measures 11.24 fF, 21.6 % above nominal. A whole cycle with the direct reset then takes 0.92 pJ without parasitics and 1.12 pJ at Cpb 5 % and Cpt 8 %, over the 1 pJ of the energy row. The 64-unit group grows to 719 fF, so a 3.4 kOhm driver has a time constant of 2.45 ns, and with the connection switch in series the error at step 2 is 1.4 to 1.9 mV after 17 ns, three to four times a quarter LSB. A sampling switch sized for 25 ns on 1.18 pF reaches 30 ns on 1.44 pF.
+     - serious
+     - Every budget that scales with capacitance is set at 11.24 fF. The driver path and the connection-switch path each get a time constant of at most 1.5 ns at ss -40 C. The reset is made in two crossed halves of period 14, which brings the whole cycle to 50.60 C Vref² ideal and 0.77 pJ at 11.24 fF with the budgeted parasitics (sections Energy accounting and Timing).
+     - Not built yet. It will be covered by the energy, driver_settling, connect_settling and sample_settling rows at ss -40 C. belcap energy models the direct reset only (sizing study, section Energy), so the crossed reset is not yet in the study either.
+   * - 17
+     - A static preamplifier whose outputs are shorted until the latch's clock edge has built up only 0.06 to 0.36 of its gain when the latch fires, for a time constant of 13 ns. The latch's own noise (0.13 to 0.21 mV) and offset reach the input multiplied by 3 to 17, which breaks the noise row and the offset budget of the trim.
+     - serious
+     - The short is released while the DAC settles, the preamplifier's time constant is held to about 4 ns at ss -40 C, and noise and offset are judged with the comparator's timing as drawn (section Comparator).
+     - Not built yet. The drawn comparator has no preamplifier. The case will be covered by the noise, decision and trim_range rows at ss -40 C on the comparator with a preamplifier, with its own timing.
+   * - 18
+     - With both top plates near 0.5 V the connection switch (nfet_01v8_lvt, gate at VDD) does not conduct (1.1 MOhm um at tt, 69 MOhm um at ss). A trim bank on one top-plate net then acts on one sub-array at the first decision and on both at the later ones. A 2.5 mV step measured 4.9 mV at ss after 60 ns, which leaves a trimmed part 2.5 LSB off at mid-scale. A comparator bench with one input capacitor cannot show this.
+     - serious
+     - A trim bank on the top plates is split between the Cm and Cl nets in proportion to their capacitance (section Comparator).
+     - Not built yet. The drawn trim bank sits on the latch's integration nodes. A front-end transient at ss -40 C with TRIM at 0 and 31 will compare the mid-scale threshold with that of the later decisions.
+   * - 19
+     - The top-plate parasitic budget of 190 fF a side is spent before the switches are counted. A grounded met5 plane over the top-plate pads adds about 70 fF, the comparator's input pair 41 to 43 fF, and a trim bank of 2.6 fF units 81 fF (287 fF if built from unit MIMs).
+     - serious
+     - met5 stays off the pads unless the extraction shows it within the array's share. Trim capacitors count as DAC capacitance. A ledger gives each cell its share of the 190 fF: array 60 fF, comparator 70 fF, sampling switches 25 fF, connection switch 10 fF, wiring 25 fF (sections Array layout and Budgets).
+     - Not built yet. Each cell's extraction will fill its line of the ledger, and the energy row will judge the sum. The comparator's input capacitance is not yet measured.
+   * - 20
+     - Loading the combined kit library takes about 3.9 s of one core, and the first trim bench took 8 s to 15 s a sample. The 360 samples of the trim rows and their two planted faults then need 48 to 72 CPU minutes against the 28 planned, and the whole run 140 to 180 CPU minutes, more than 60 minutes on 2 cores.
+     - serious
+     - .ci/run is budgeted at 90 minutes on 2 cores, 180 CPU minutes, with a share for every bench and check. An overrun is made good by a faster bench, never by fewer samples, corners or faults (section Budgets).
+     - Covered by the CI wall time recorded with each landing. The trim rows take about 27 CPU minutes against their share of 16 (row 7), and the two trim faults are not fault entries yet.
+   * - 21
+     - The top plates do not return to the sampled input after the reset, because the connection switch stops conducting above about 0.45 V. After a full-scale input the Cm top plate ends near 1.25 V and the Cl top plate near 0.77 V.
+     - minor
+     - The design no longer relies on the return. The energy bench and the crossing run measure what the reset does, with the peak node voltages (section Timing).
+     - Not built yet. It will be covered by the energy row and the crossing run.
+   * - 22
+     - At a shift of 0.21 mV rms, the chance that all 40 samples stay within the 0.45 mV of cm_shift is 27 %.
+     - minor
+     - The comparator is designed for a shift of about 0.14 mV rms (section Comparator).
+     - Not built yet. The cm_shift row, 40 samples at each corner, comes with the comparator with a preamplifier. The drawn comparator shifts by 5.1 mV rms between 0.5 V and 0.1 V at tt (comparator datasheet, section Trim).
+   * - 23
+     - Vertical-plate metal capacitors move by +30 % and -29 % over the capacitance corners, while the MIM moves by +21.6 % and -18.7 %. A trim bank built from them changes its step by 7 % against the array (1.18 mV at ss against 1.1 mV).
+     - minor
+     - The trim capacitors are MIM units, or a ratio that tracks the MIM (section Comparator).
+     - Not built yet. The top-plate bank is not drawn. Its step will be given at each corner in the comparator datasheet.
+   * - 24
+     - Found by the schematic studies of comparator candidates. A bench that reads the first decision after the operating point misses what the latch's reset does to a preamplifier. One candidate showed a shift of 0.28 mV at ff on first decisions and 4.55 mV on later ones, because the reset kicked the preamplifier outputs to -0.41 V. belcap trim starts every comparison from the operating point.
+     - serious
+     - Every comparison of an offset or trim search follows at least one earlier clocked decision on an input of the other sign (section Comparator).
+     - Not built yet. belcap trim still starts each comparison from the operating point, which is sound only for the drawn comparator without a preamplifier. The case will be covered by belcap trim and the offset rows on the comparator with a preamplifier.
 
 Row 12 rests on the trim step of the comparator. On the extracted comparator the trim is 51 % stronger at 0.1 V than at 0.5 V at ss -40 C and 23 % stronger at tt (comparator datasheet, section Trim). The unit is a 1.68 um by 0.15 um nfet_01v8 MOS capacitor with its own switch, and the half range is half the difference of the trip points at codes 0 and 31. The figures below come from the trim_step bench on the comparator schematic (`signoff sim signoff/frontend.toml trim_step --schematic --corner C --at vcmin=0.5,0.1`).
 
@@ -120,4 +165,4 @@ Row 12 rests on the trim step of the comparator. On the extracted comparator the
      - 1.19 mV
      - 1.29 mV
 
-The trim is 48 % stronger at 0.1 V than at 0.5 V common mode at ss -40 C, against the 14 to 25 % that the plan assumed. A sample whose offset comes from the threshold mismatch of the pair, and which is trimmed out at 0.5 V, is therefore left with about 0.48 times that offset at 0.1 V. That exceeds 1 mV for every such sample above about 2.1 mV.
+The trim is 48 % stronger at 0.1 V than at 0.5 V common mode at ss -40 C, against the 14 to 25 % that the design assumed. A sample whose offset comes from the threshold mismatch of the pair, and which is trimmed out at 0.5 V, is therefore left with about 0.48 times that offset at 0.1 V. That exceeds 1 mV for every such sample above about 2.1 mV.

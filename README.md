@@ -2,7 +2,24 @@
 
 Belcap sizes and calibrates low-voltage SAR converters on SKY130 (sky130A) and is proved on one block, the analog front end of a 10-bit, 1 MS/s differential SAR ADC at a 1.0 V supply. The front end holds the sampling switches, the split tri-level capacitive DAC with its drivers and connection switches, and a Strong-Arm comparator with a 5-bit capacitive offset trim. The switching scheme follows "High Energy Efficiency and Linearity Switching Scheme Without Reset Energy for SAR ADC" (Circuits, Systems, and Signal Processing, 2022).
 
-The first cell that is drawn is the comparator. Its datasheet is doc/comparator.md, the sizing and energy study of the DAC is doc/sizing.md and the design-review table is doc/design_review.rst. Open items stand in signoff/pending.
+## Where the design stands
+
+The front-end description (doc/frontend.md) gives the front end as it is to be built, and its section Verification lists the rows that sign it off. Only the comparator is drawn so far.
+
+| cell | state |
+|---|---|
+| comparator | drawn as a Strong-Arm latch with a 5-bit trim bank; DRC, LVS, extraction and the noise and decision rows pass at the three corners; offset_trimmed and trim_range miss at every corner, because the offset moves with the input common mode (comparator datasheet, section Trim) |
+| dac_array, dac_drivers, sample_switch, connect_switch, frontend | not drawn |
+
+Nothing is signed off yet: `signoff run signoff/frontend.toml` ends in SIGNOFF OPEN, and every row that is not met, every cell and planted fault that is not built, stands with its reason in signoff/pending, which .ci/run prints.
+
+| document | contents |
+|---|---|
+| doc/frontend.md | Belcap front end: the design, its timing, budgets and own rows |
+| doc/comparator.md | comparator datasheet |
+| doc/comparator_study.md | comparator design study: the first version, the design attempts and the planted-fault trials |
+| doc/sizing.md | sizing and energy study of the DAC |
+| doc/design_review.rst | the cases of the design reviews, each with the test or run that shows it |
 
 ## Set-up
 
@@ -11,7 +28,9 @@ On a machine with the tools below, two commands build and check everything:
     make         # netlists from xschem, layouts from Magic and klayout.db, and the Belcap study, into build/
     make test    # pytest, then signoff run signoff/frontend.toml on what make built
 
-`.ci/run` installs the Python packages, creates ~/.xschem, and calls `make test`.
+`.ci/run` installs the Python packages, creates ~/.xschem, and calls `make test`. Belcap itself is installed with
+
+    pip install -e .             # or pip install -e ".[test]" for pytest as well
 
 ## Tools
 
@@ -32,15 +51,15 @@ On a machine with the tools below, two commands build and check everything:
 
 | command | use |
 |---|---|
-| belcap size | Ksigma of the MIM from an ngspice Monte Carlo, the linearity and kT/C bounds, the smallest MIM and the chosen unit |
-| belcap energy | average energy of the conventional, monotonic and split tri-level schemes, conversion-only and over whole cycles, with and without parasitics |
-| belcap energy --spice | the same sequences counted in ngspice on an array of kit MIM units |
-| belcap mismatch | 500-sample behavioural Monte Carlo of DNL and INL at sigma0/C = 1 % |
-| belcap trim | trim code of one comparator mismatch sample by bisection, and the residual offset at 0.5 V and 0.1 V common mode; the command of the signoff bench trim |
-| belcap offsets | table and plot of the offset distributions from the trim bench runs |
-| belcap post | figures of a signoff bench run |
+| `belcap size [--samples 200] [--sizes 2,4,8] [--json F]` | Ksigma of the MIM from an ngspice Monte Carlo in both kit libraries, the linearity and kT/C bounds, the smallest MIM and the chosen unit |
+| `belcap energy [--unit-ff U \| --unit-json F] [--cpt X] [--cpb X]` | average energy of the conventional, monotonic and split tri-level schemes, conversion-only and over whole cycles, with and without parasitics; in C Vref² without a unit |
+| `belcap energy --spice [--unit-ff U]` | the same sequences counted in ngspice on an array of kit MIM units, against the model |
+| `belcap mismatch [--samples 500] [--sigma 0.01] [--seed 1]` | behavioural Monte Carlo of DNL and INL at sigma0/C of the unit |
+| `belcap trim [--header H --netlist N --dir D]` | trim code of one comparator mismatch sample by bisection, and the residual offset at 0.5 V and 0.1 V common mode; the command of the signoff bench trim, which sets the three paths |
+| `belcap offsets build/sim_trim40_tt/spec ... [--svg F] [--csv FOLDER]` | table of the offset distributions from trim bench runs (`signoff sim ... trim --out`), with histograms in SVG; --csv writes each corner's figures, which belcap offsets reads back |
+| `belcap post noise` or `belcap post decision` | figures of a signoff bench run, called by the bench in its run folder |
 
-`make` runs the study commands and writes their figures to build/study/.
+`make` runs the study commands and writes their figures to build/study/. `make offsets-plot` draws doc/comparator_offsets.svg again from the three small tables in doc/data/.
 
 ## Sign-off
 

@@ -28,9 +28,9 @@ The comparator is a Strong-Arm latch with a pfet input pair, followed by an SR l
 | trim switches | nfet_01v8 | 0.42 / 0.15 | one a unit, to VSS |
 | trim inverters | pfet_01v8, nfet_01v8 | 0.84 / 0.15, 0.42 / 0.15 | complement for the xn bank |
 
-The pfet_01v8_lvt pair is drawn at the smallest length of the device, 0.35 um. At 0.5 V of gate drive and ss -40 C a 4 um device carries 0.80 uA at L = 0.35 um but only 0.09 uA at 0.5 um and 0.03 uA at 0.7 um, so a longer pair of the same area would not meet the decision time. The area of each side, 22.4 um², is 16 times that of a 4 um by 0.35 um device, which gives each side 2.3 mV and the pair 3.3 mV rms of threshold mismatch. The latch pfets add about as much again at 0.5 V common mode (section Trim).
+The pfet_01v8_lvt pair is drawn at the smallest length of the device, 0.35 um. At 0.5 V of gate drive and ss -40 C a 4 um device carries 0.80 uA at L = 0.35 um but only 0.09 uA at 0.5 um and 0.03 uA at 0.7 um, so a longer pair of the same area would not meet the decision time. The area of each side, 22.4 um², is 16 times that of a 4 um by 0.35 um device, which gives each side 2.3 mV and the pair 3.3 mV rms of threshold mismatch. The latch pfets add about as much again at 0.5 V common mode (section Why the offset moves with common mode).
 
-A trim capacitor is an nfet with its gate on the integration node and its drain and source on a switch node. The switch ties the channel side to VSS when its bit is set, and leaves it floating otherwise. The xp bank is switched by TRIM and the xn bank by its complement, so the code moves capacitance from one node to the other and the threshold falls monotonically as the code rises. Every bit is built from unit cells of one capacitor and its own switch. A single small switch behind the 16 units of the top bit charged them too slowly within the integration window of about 0.4 ns, and the top bit then came out weaker than the four lower bits together.
+A trim capacitor is an nfet with its gate on the integration node and its drain and source on a switch node. The switch ties the channel side to VSS when its bit is set, and leaves it floating otherwise. The xp bank is switched by TRIM and the xn bank by its complement, so the code moves capacitance from one node to the other and the threshold falls monotonically as the code rises. Every bit is built from unit cells of one capacitor and its own switch, so that the 16 units of the top bit charge within the integration window of about 0.4 ns (the comparator design study, section First version).
 
 ## Layout
 
@@ -38,7 +38,7 @@ The cell measures 33.1 um by 51.8 um. The input pair sits at the top in two rows
 
 The latch, reset devices, clock inverter and output latch form one band below the tail, mirrored about the centre line. The latch nodes cross the band on two met3 lanes, and so do the outputs. Each half keeps its own node on the upper lane and the other side's node on the lower lane, and the two wires change lanes on the centre line, where lp and OUTN stay on met3 and lm and OUTP bridge over them on met4. The clock inverter is split into two mirrored halves whose drains drive the reset gates of their own half, and the halves of clkb meet only through the gate of the tail device, so no clkb wire runs under the lane crossing. The two trim banks sit side by side under the band as exact mirror images, each with a row and two columns of dummy units and its own substrate ring, and the five trim inverters are placed between and below them. CLKC enters on met2 on the centre line between the banks. Every device group is enclosed by a tap ring of its own well or substrate.
 
-The latch nodes carry only 6.0 fF of wiring, so their coupling must match closely. In the first layout clkb coupled 0.60 fF to lp and 0.20 fF to lm, and the trip point at code 16 moved by 4 to 7 mV at 0 V common mode, where the gain ahead of the latch is lowest. In the layout above, the extracted wiring capacitances are 37.50 fF and 37.49 fF on xp and xn and 6.000 fF and 6.004 fF on lm and lp, and clkb couples 0.403 fF to lm and 0.424 fF to lp.
+The latch nodes carry only 6.0 fF of wiring, so their coupling must match closely. The extracted wiring capacitances are 37.50 fF and 37.49 fF on xp and xn and 6.000 fF and 6.004 fF on lm and lp, and clkb couples 0.403 fF to lm and 0.424 fF to lp. The unequal clkb coupling of the first layout and its effect on the trip point are described in the comparator design study, section First version.
 
 Devices come from Magic's generators (layout/comparator_devices.tcl), and placement and wiring are done by klayout.db (layout/comparator.py). `make layout` writes build/gds/comparator.gds.
 
@@ -72,7 +72,7 @@ The noise bench finds the integration window T in a transient run and integrates
 | ss -40 C | 1.24, 1.35, 7.78 ns | 0.86 mV |
 | ff 85 C | 0.38, 0.37, 0.49 ns | 0.59 mV |
 
-The bench benches/trnoise_window.sp checks the conversion. Averaged over 4000 windows of 0.4 ns, a source of NA = 1 mV and NT = 50 ps gives 0.334 mV rms, against 0.342 mV from the sum of its linearly interpolated points. The bench benches/noise_counts.sp checks one point on the extracted comparator: at tt and 0.5 V it finds the trip point without noise, sets the input one noise sigma (0.1227 mV) above it, adds the trnoise source of NA = 0.59 mV and counts 200 decisions, one a period. `signoff sim signoff/frontend.toml noise_counts --corner tt --at vcmin=0.5` of 2026-12-24 counted 170 high, a fraction of 0.85, which stands for 1.04 sigma and so for an effective input noise of 0.118 mV against the bench figure of 0.123 mV; the binomial spread of 200 counts allows 0.107 mV to 0.131 mV. Noise of twice the figure would have given a fraction near 0.69, six standard errors away.
+The bench benches/trnoise_window.sp checks the conversion. Averaged over 4000 windows of 0.4 ns, a source of NA = 1 mV and NT = 50 ps gives 0.334 mV rms, against 0.342 mV from the sum of its linearly interpolated points. The bench benches/noise_counts.sp checks one point on the extracted comparator. At tt and 0.5 V it finds the trip point without noise, sets the input one noise sigma (0.1227 mV) above it, adds the trnoise source of NA = 0.59 mV and counts 200 decisions, one a period. `signoff sim signoff/frontend.toml noise_counts --corner tt --at vcmin=0.5` of 2026-12-24 counted 170 high, a fraction of 0.85, which stands for 1.04 sigma and so for an effective input noise of 0.118 mV against the bench figure of 0.123 mV. The binomial spread of 200 counts allows 0.107 mV to 0.131 mV. Noise of twice the figure would have given a fraction near 0.69, six standard errors away.
 
 ## Trim
 
@@ -86,7 +86,7 @@ The trim_step bench measures the trip point at codes 0, 15, 16 and 31. The half 
 
 The wiring on the integration nodes makes the trim about 30 % weaker than on the schematic (12.3 mV half range at tt and 0.5 V). The step stays under 2 mV at ff and 0.1 V.
 
-The step between codes 15 and 16, where bit 4 changes over, is 1.7 times the mean step over the whole code range (0.57 mV at tt and 0.5 V, from the distributions below): the bank is not linear, and the residual after trim is largest for samples that trim near mid-code.
+The step between codes 15 and 16, where bit 4 changes over, is 1.7 times the mean step over the whole code range at tt and 0.5 V (section Offset distributions). The bank is therefore not linear, and the residual after trim is largest for samples that trim near mid-code.
 
 ### Trim by bisection
 
@@ -94,11 +94,11 @@ The step between codes 15 and 16, where bit 4 changes over, is 1.7 times the mea
 
 Each comparison is a transient from reset that stops once either latch node passes 0.7 V. Its time step is a fortieth of the delay of a clear decision (20 mV), which the run measures first, so the step follows the speed of the corner. A threshold search ends at 0.05 mV, and those at codes 0 and 31 at 0.2 mV, which is enough for the half range. A comparison still undecided 80 ns after the clock edge has met an input within the comparator's resolution of its trip point, and it is taken by the sign of the latch nodes. More than three of them void the sample.
 
-A sample takes 8 s to 15 s of one core (user time of single runs on this machine, tt 8 s to 13 s, ss 13 s to 15 s, ff 8 s to 10 s, where the spread is the load of the machine). The 120 samples of the two rows took 27 CPU minutes in `signoff sim signoff/frontend.toml trim --corner C --samples 40` at the three corners, with eight runs at a time, and they added about 21 minutes to the signoff run of .ci/run on 2 cores on 2026-12-25 (1831 s for the spec check, against 591 s without them in the run of 2026-12-24), before the faster end searches above. For sample 2 at tt and ss, a reference run with a fixed 20 ps step and the decision read 16 ns (tt) or 30 ns (ss) after the edge gives thresholds within 0.06 mV of these. At ss the two codes about the flip lie within 0.01 mV of the same distance from zero, and the reference keeps the other one.
+The run time of the bench and a comparison with a reference run of fixed time step are given in the comparator design study, section Trim run time.
 
 ### Offset distributions
 
-The figures below come from `signoff sim signoff/frontend.toml trim --corner C --samples 40` on the extracted comparator, run on 2026-12-24 (40 mismatch samples a corner, seeds 1 to 40), and the table and the plot are written from those runs by `belcap offsets build/sim_trim40_tt/spec build/sim_trim40_ss_cold/spec build/sim_trim40_ff_hot/spec --svg doc/comparator_offsets.svg` (each run with `--out build/sim_trim40_C`). The coverage is the larger of |mean ± 3 sigma| of the untrimmed offset over the half range of each sample, which the trim_range row holds to 1; the same run's signoff figures are 1.46 (tt), 2.22 (ss) and 1.29 (ff). The step is the mean step over the code range at 0.5 V.
+The figures below come from `signoff sim signoff/frontend.toml trim --corner C --samples 40 --out build/sim_trim40_C` on the extracted comparator, run at the three corners on 2026-12-24 (40 mismatch samples a corner, seeds 1 to 40). The same runs repeated on 2026-12-25 gave the same table to the last digit. `belcap offsets` writes the table from the runs and keeps the per-sample figures in doc/data/, and `make offsets-plot` draws the plot from those files. The coverage is the larger of |mean ± 3 sigma| of the untrimmed offset over the half range of each sample. The trim_range row holds it to 1 and reports the same figures for these runs. The step is the mean step over the code range at 0.5 V.
 
 | corner | samples | untrimmed mean, sigma | half range | step | 3-sigma coverage | worst residual at 0.5 V | residual at 0.1 V, sigma and worst | worst trimmed offset | samples within 1 mV | codes |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ The figures below come from `signoff sim signoff/frontend.toml trim --corner C -
 
 ![Untrimmed offset at 0.5 V and the residual after trim at 0.5 V and 0.1 V, 40 samples a corner](comparator_offsets.svg)
 
-Neither row is met. The trim at 0.5 V works as designed: every sample whose untrimmed offset lies within the half range ends within 0.41 mV at tt and 0.59 mV at ff. But the half range is too small at every corner (coverage 1.29 to 2.22), and the residual at 0.1 V common mode spreads with a sigma of 3.6 mV to 10.9 mV, so that only 2 to 8 samples of 40 end within 1 mV at both common modes.
+Neither row is met. The trim at 0.5 V works as designed, and every sample whose untrimmed offset lies within the half range ends within 0.41 mV at tt and 0.59 mV at ff. The half range is too small at every corner, however, and the residual at 0.1 V common mode spreads with a sigma of 3.6 mV to 10.9 mV, so that only 2 to 8 samples of 40 end within 1 mV at both common modes.
 
 ### Why the offset moves with common mode
 
@@ -137,40 +137,4 @@ The input pfet sensitivity stays near 0.9 at both common modes, so the part of t
 
 The kit's threshold mismatch for pfet_01v8_lvt is 10.89 mV um, which gives 2.30 mV for each 22.4 um² side of the pair and 13.0 mV for each latch pfet, and √2 times that for the difference of two devices. By hand, the offset sigma at tt and 0.5 V is then ((0.887 × 3.25)² + (0.145 × 18.4)²)^0.5 = 3.9 mV, against 3.83 mV in the extracted Monte Carlo. The shift between the two common modes is (0.423 - 0.145) × 18.4 = 5.1 mV rms, and the 23 % stronger trim at 0.1 V adds about 0.9 mV, against 6.6 mV of residual sigma at 0.1 V in the Monte Carlo. At ff the same sum gives 4.6 mV and 9.5 mV against 4.94 mV and 10.9 mV, and at ss 3.5 mV and 2.8 mV against 3.31 mV and 3.56 mV. The extracted latch nodes carry wiring that the schematic lacks, which makes the measured shifts somewhat larger. The input pfet sensitivity of about 0.9, against 1 for a shift of the gate voltage itself, is the check on the bench's sense and scale.
 
-For offset_trimmed the shift between the common modes must stay within about 0.3 mV rms, so that 40 samples at each corner end within 1 mV after a step of up to 0.8 mV. Four attempts on copies of the schematic were measured with the same bench and with `signoff sim signoff/frontend.toml decision --schematic --corner ss_cold --at vcmin=0.5 --at vod=0.00088` on 2026-12-24. The last one drives the tail gate from an ideal source, as a bound on what a current-limited tail can do, and its decks were run with ngspice directly on the same netlist and kit corners.
-
-| attempt | shift between 0.5 V and 0.1 V, rms, tt | ff | decision at ss -40 C and 0.5 V, 0.88 mV |
-|---|---|---|---|
-| drawn design, latch pfets 2 / 0.35, tail 8 / 0.35 | 5.1 mV | 9.5 mV | 19.5 ns |
-| latch pfets 8 / 0.7, eight times the area | 8.2 mV | 11.5 mV | 25.6 ns |
-| tail 2 / 0.35, a quarter of the current at 0.1 V | 3.1 mV | 7.1 mV | 28.8 ns |
-| tail 1 / 0.35 | 2.7 mV | 6.2 mV | 40.2 ns |
-| tail gate held at 0.5 V during evaluation by an ideal source | 2.6 mV | 6.9 mV | no decision (tail off) |
-
-The decision times are on the schematic. The extracted comparator takes 1.6 times as long (31.7 ns for the drawn design), so the smaller tails also break the decision row. A larger latch pfet loads the latch nodes and weighs more at low common mode, which undoes its smaller mismatch. Limiting the tail current, even with an ideal bias, recovers only half of the shift at tt. No sizing or bias of this Strong-Arm latch brings the shift within a tenth of what it is. The row needs a latch whose input-referred offset does not move with common mode, for example a preamplifier with a gain of ten or more ahead of the latch, and the trim_range row needs a trim whose step does not scale with I/gm, the top-plate bank that the design keeps as the alternative. Both are left open in signoff/pending with the figures above.
-
-### Planted faults
-
-The two planted faults of the trim rows are patches in tests/faults/. Each was applied to a copy of the project at the landing's design, built with `make netlist layout`, and run with `signoff sim signoff/frontend.toml trim --corner C --samples 40 --out build/sim_trim40_C` at the three corners on 2026-12-25 (the same seeds 1 to 40 as the clean runs above); the tables come from `belcap offsets` on those runs. Neither is a fault entry of signoff/frontend.toml yet: a fault must fail a check that passes without it, and both rows already fail on the clean comparator.
-
-The input pfet on the INP side drawn 20 % wider (input_pfet_wider), against the clean figures of the table above:
-
-| corner | untrimmed mean, clean | untrimmed mean, fault | half range, fault | 3-sigma coverage, clean | 3-sigma coverage, fault | worst trimmed offset, fault |
-|---|---|---|---|---|---|---|
-| tt | -1.39 mV | 0.62 mV | 8.37 mV | 1.46 | 1.41 | 25.95 mV |
-| ss_cold | -0.97 mV | -5.10 mV | 4.69 mV | 2.22 | 3.11 | 20.24 mV |
-| ff_hot | -1.89 mV | 5.18 mV | 12.22 mV | 1.29 | 1.61 | 41.12 mV |
-
-The wider device moves the mean offset by +2.0 mV at tt, -4.1 mV at ss and +7.1 mV at ff. Its 20 % more current alone would move it by about 0.2 I/gm, 15 mV at tt with the gm/I of 13.1 /V from the latch headroom table. The much smaller shift, which changes sign between the corners, suggests that the drain capacitance the wider device adds to its own integration node cancels most of the extra current; this was not simulated on its own. At tt the shift brings the mean nearer to zero, and the coverage falls from 1.46 to 1.41, so that even on a comparator that met trim_range with little margin, this fault would fail the row at ss and ff but not surely at tt.
-
-Half of the bit-4 trim capacitor of the xp bank cut from its switches (trim_cap_halved):
-
-| corner | untrimmed mean | half range | step | 3-sigma coverage | worst trimmed offset | samples within 1 mV |
-|---|---|---|---|---|---|---|
-| tt | not measured | not measured | not measured | not measured | not measured | not measured |
-| ss_cold | 0.48 mV | 4.28 mV | 0.276 mV | 2.42 | 11.20 mV | 5 |
-| ff_hot | 1.95 mV | 11.28 mV | 0.728 mV | 1.48 | 26.91 mV | 3 |
-
-At tt `belcap trim` stops on samples 25 and 35 with a trim transfer that is not monotonic (on sample 25 the threshold is -0.395 mV at code 13 and -0.020 mV at code 16, where it should fall as the code rises), so both rows are not measured there and fail. The halved bit also shifts the threshold at code 16, where the untrimmed offset is read, by 1.5 mV at ss and 3.8 mV at ff, and narrows the half range by 0.6 mV to 1.6 mV. Both rows fail at ss and ff as on the clean comparator, with a larger worst offset and coverage.
-
-The three runs took 22.5 CPU minutes for input_pfet_wider and 24.1 CPU minutes for trim_cap_halved (user and system time, extraction included, each fault on three cores). As fault entries they would add about 23 minutes to the signoff run of .ci/run on 2 cores.
+The attempts to reduce this shift by sizing and bias, and what the offset_trimmed and trim_range rows need instead, are described in the comparator design study, sections Design attempts and Conclusion.
