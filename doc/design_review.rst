@@ -117,7 +117,7 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - Loading the combined kit library takes about 3.9 s of one core, and the first trim bench took 8 s to 15 s a sample. The 360 samples of the trim rows and their two planted faults then need 48 to 72 CPU minutes against the 28 planned, and the whole run 140 to 180 CPU minutes, more than 60 minutes on 2 cores.
      - serious
      - .ci/run is budgeted at 90 minutes on 2 cores, 180 CPU minutes, with a share for every bench and check. An overrun is made good by a faster bench, never by fewer samples, corners or faults (section Budgets).
-     - Covered by the CI wall time recorded with each landing. The trim rows take about 27 CPU minutes against their share of 16 (row 7), and the two trim faults are not fault entries yet.
+     - Covered by the CI wall time recorded with each landing. A run of .ci/run on a fresh clone on 2 cores on 2026-12-25 took 27.3 minutes for `make test` (README, section Set-up). The trim rows take about 27 CPU minutes against their share of 16 (row 7), and the two trim faults are not fault entries yet.
    * - 21
      - The top plates do not return to the sampled input after the reset, because the connection switch stops conducting above about 0.45 V. After a full-scale input the Cm top plate ends near 1.25 V and the Cl top plate near 0.77 V.
      - minor

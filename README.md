@@ -32,6 +32,8 @@ On a machine with the tools below, two commands build and check everything:
 
     pip install -e .             # or pip install -e ".[test]" for pytest as well
 
+On a fresh clone with an empty HOME, pinned to 2 cores (2026-12-25), `make` took 63 s and `make test` 1640 s, of which pytest took 28 s and the spec check of the sign-off 1549 s. Most of the spec check is the trim bench, 40 mismatch samples at each corner.
+
 ## Tools
 
 | tool | use |
