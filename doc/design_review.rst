@@ -52,7 +52,7 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - ngspice loads the kit in 3.4 s and a 125 ns comparator transient takes 0.53 s. With four separate searches a trim sample takes about 29 s, and the 360 samples of the trim rows and their two planted faults need 176 CPU minutes, or 88 minutes on 2 cores.
      - serious
      - One ngspice process runs a sample with the searches inside the deck, in about 8 s, which gives 48 CPU minutes (section Budgets).
-     - Covered by the CI wall time. A sample runs in one ngspice process with every search inside it, and each comparison stops once the latch has decided, with a time step that follows the corner; it takes 8 s to 15 s of one core, and the 120 samples of the rows take 27 CPU minutes. A run of .ci/run on a fresh clone, on 2 cores on 2026-12-25, took 26.5 minutes (signoff spec check 1537 s). The planted faults on the trim rows are not fault entries yet (row 3). Run on patched copies they took 22.5 and 24.1 CPU minutes, so as entries they would add about 23 minutes to CI on 2 cores and leave it under 60 minutes.
+     - Covered by the CI wall time. A sample runs in one ngspice process with every search inside it, and each comparison stops once the latch has decided, with a time step that follows the corner; it takes 8 s to 15 s of one core, and the 120 samples of the rows take 27 CPU minutes. A run of .ci/run on a fresh clone, on 2 cores on 2026-12-25, took 27.3 minutes for `make test` (signoff spec check 1549 s). The planted faults on the trim rows are not fault entries yet (row 3). Run on patched copies they took 22.5 and 24.1 CPU minutes, so as entries they would add about 23 minutes to CI on 2 cores and leave it under 60 minutes.
    * - 8
      - With the connection switches open in the reset, the floating top plates reach -0.25 V and 1.25 V at codes 0 and 1023. Junctions are forward biased and the oxide of the sampling switches is stressed.
      - minor
