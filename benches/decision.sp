@@ -42,10 +42,10 @@ let trip = ($lo + $hi)/2
 set trip = "$&trip"
 echo "trip_v = $trip"
 
-* overdrive of either sign after a large decision of the other sign
+* overdrive of either sign after a decision on 100 mV of the other sign
 alter vtest dc = 0
 foreach sign 1 -1
-  let before = $trip - $sign*20m
+  let before = $trip - $sign*100m
   let after = $trip + $sign*$od
   alter @vpre[pwl] = [ 0 $&before 60n $&before 61n $&after ]
   tran 20p 125n
