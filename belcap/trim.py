@@ -1,6 +1,7 @@
 """Comparator trim code by bisection, and the residual offset, in one ngspice run a mismatch sample."""
 
 import dataclasses
+import math
 import os
 import re
 import shutil
@@ -17,20 +18,46 @@ BITS = 5
 CODES = 2**BITS
 MIDDLE = CODES // 2
 TRIM_CM = 0.5
+RESIDUAL_CMS = (0.25, 0.1, 0.0)
 LOW_CM = 0.1
 
 # threshold searches, in volts at the comparator input
+# A search starts at an estimate and steps out from it by its reach, doubled at each step, until a decision
+# goes the other way, so a poor estimate costs time but never the result. Reaches are counted in resolutions
+# and are powers of two, so that the bisection ends exactly at the resolution. The estimates come from the
+# samples of 2026-12-25 at the three corners. Code 31 lies about LAST_RATIO as far from code 16 as code 0 on the
+# other side, the step between codes 15 and 16 is FLIP_JUMP mean steps, the residual at 0.25 V lies
+# about FIRST_SHIFT from the one at 0.5 V, and each further shift is about GROWTH times the one before.
 RESOLUTION = 0.05e-3
-UNTRIMMED_SPAN = 40e-3
-END_SPAN = (1e-3, 25e-3)
 END_RESOLUTION = 0.2e-3
-FLIP_STEPS = 3
+RESOLUTION_SLACK = 1.01
+UNTRIMMED_SPAN = 40e-3
+UNTRIMMED_REACH = 32
+END_SPAN = 25e-3
+END_ESTIMATE = 10e-3
+END_REACH = (8, 2)
+LAST_RATIO = 0.9
+FLIP_JUMP = 1.7
+FLIP_REACH = 2
+FLIP_SPAN = 10e-3
 RESIDUAL_SPAN = 50e-3
+FIRST_SHIFT = -2.5e-3
+RESIDUAL_REACH = {0.25: 32, 0.1: 8, 0.0: 16}
+RESIDUAL_GROWTH = {0.25: 1.0, 0.1: 1.7, 0.0: 1.6}
 
 # comparisons
-# A comparison still undecided DECIDE_WITHIN after the clock edge is taken by the sign of the latch
-# nodes. The time step is a fraction of the delay of a clear decision, measured first, to follow the corner.
+# Each comparison follows a decision on PREVIOUS_INPUT of the other sign one clock period earlier, in the
+# same transient, with the input moved 55 ns after the previous edge as in the decision bench. Zero input
+# follows a negative one. A comparison still undecided DECIDE_WITHIN after its clock edge is taken by the
+# sign of the latch nodes. The time step is a fraction of the delay of a clear decision, measured first, to
+# follow the corner.
 CLOCK_DELAY = 0.2e-9
+CLOCK_EDGE = 0.1e-9
+PERIOD = 62.5e-9
+CLOCK_HIGH = 42e-9
+MEASURED_EDGE = CLOCK_DELAY + PERIOD
+INPUT_MOVE = 55e-9
+PREVIOUS_INPUT = 0.1
 DECIDE_WITHIN = 80e-9
 LATCH_LEVEL = 0.7
 MIN_GAP = 0.1
@@ -38,6 +65,19 @@ MAX_UNDECIDED = 3
 CLEAR_INPUT = 20e-3
 CLEAR_STEP = 10e-12
 STEPS_PER_DECISION = 40
+
+# time step
+# ngspice keeps one largest step for a whole transient, so the previous decision runs on the truncation
+# error control alone up to PREVIOUS_STEP, and a grid of breakpoints from the measured edge on holds every
+# step there below the time step. After each breakpoint ngspice starts again at a tenth of the gap and at
+# most doubles the step, so a gap of GRID_SPACING time steps keeps the longest step within one time step.
+# At the default tolerances the end state of the previous decision moved the extracted comparator's
+# threshold by 0.12 mV at 0.1 V against a run at the time step throughout. TOLERANCES bring it within 0.02 mV,
+# and it takes both of reltol and chgtol, since chgtol alone left 0.05 mV at 0 V. trtol stays at its default.
+# Twice the default saves a seventh of the points but moved a threshold at 0 V by 0.047 mV.
+PREVIOUS_STEP = 10e-9
+GRID_SPACING = 2.5
+TOLERANCES = "reltol=1e-4 chgtol=1e-16"
 
 DECK_NAME = "trim.sp"
 LOG_NAME = "trim_log.txt"
@@ -110,10 +150,18 @@ def code_lines(expression):
     return lines
 
 
-def decision_lines(settings):
-    stop = CLOCK_DELAY + settings.decide_within
+def decision_lines(settings, test="$middle"):
+    """One comparison of the input `test` in volts, after a decision on an input of the other sign."""
+    stop = MEASURED_EDGE + settings.decide_within
+    move = CLOCK_DELAY + INPUT_MOVE
     return [
-        f"tran $dt {stop:g}",
+        f"alter vtest dc = {test}",
+        f"let before = -{PREVIOUS_INPUT:g} - ({test})",
+        f"if {test} < 0",
+        f"  let before = {PREVIOUS_INPUT:g} - ({test})",
+        "end",
+        f"alter @vprevious[pwl] = [ 0 $&before {move:g} $&before {move + 1e-9:g} 0 ]",
+        f"tran $dt {stop:g} 0 {PREVIOUS_STEP:g}",
         "let last = length(time) - 1",
         "let gap = abs(v(xdut.lp)[last] - v(xdut.lm)[last])",
         f"if time[last] > {0.999 * stop:g}",
@@ -134,38 +182,117 @@ def decision_lines(settings):
     ]
 
 
-def search_lines(name, low, high, settings, low_seen=0, high_seen=0, resolution=None):
-    """Bisection of the input for the trip point at the present code and common mode, within [low, high].
+def widenings(span, reach):
+    """Steps out from the estimate that reach beyond span."""
+    return math.ceil(math.log2(span/reach + 1))
 
-    The count of comparisons follows from the span and the resolution. The result is stored as $t_NAME.
+
+def bounded_lines(trial, beyond, bound, side, settings):
+    """A step out to `trial`, which the known input `bound` on the `side` of the trip point replaces once passed."""
+    compare = [
+        f"set trial = \"$&trial\"",
+        *decision_lines(settings, trial),
+        "if $up",
+        f"  set high = {trial}",
+        *(["  set high_seen = 1"] if side == "high" else []),
+        "else",
+        f"  set low = {trial}",
+        *(["  set low_seen = 1"] if side == "low" else []),
+        "end",
+    ]
+    if bound is None:
+        return compare
+    return [
+        f"if trial {beyond} {bound}",
+        f"  set {side} = {bound}",
+        f"  set {side}_seen = 1",
+        "else",
+        *("  " + line for line in compare),
+        "end",
+    ]
+
+
+def search_lines(name, estimate, reach, span, settings, resolution=None, below=None, above=None):
+    """Threshold search at the present code and common mode, from the estimate; the result is stored as $t_NAME.
+
+    The first step out is reach times the resolution. The last decisions below and above the trip point are
+    $low and $high. A search that has stepped out beyond span on one side without a decision on it ends with
+    that side unseen. An input `below` or `above` the trip point that is known already bounds the search
+    without a comparison.
     """
-    body = [
-        f"let low = {low}",
-        f"let high = {high}",
-        "set low = \"$&low\"",
-        "set high = \"$&high\"",
-        f"set low_seen = {low_seen}",
-        f"set high_seen = {high_seen}",
-        f"let count = ceil(log(($high - $low)/{resolution or settings.resolution:g})/log(2))",
-        "set count = \"$&count\"",
-        "repeat $count",
+    resolution = resolution or settings.resolution
+    reach = reach*resolution
+    body = [f"let trial = {estimate}"]
+    if below is not None:
+        body += [f"if trial < {below} + {resolution/2:g}", f"  let trial = {below} + {resolution/2:g}", "end"]
+    if above is not None:
+        body += [f"if trial > {above} - {resolution/2:g}", f"  let trial = {above} - {resolution/2:g}", "end"]
+    body += [
+        "set trial = \"$&trial\"",
+        *decision_lines(settings, "$trial"),
+        "set low = $trial",
+        "set high = $trial",
+        "set low_seen = 0",
+        "set high_seen = 0",
+        "if $up",
+        "  set high_seen = 1",
+        "else",
+        "  set low_seen = 1",
+        "end",
+        "",
+        f"* {name}: out from the estimate",
+        f"let reach = {reach:g}",
+        f"repeat {widenings(span, reach)}",
+        "  if $low_seen = 0",
+        "    let trial = $high - reach",
+        *("    " + line for line in bounded_lines("$trial", "<=", below, "low", settings)),
+        "  else",
+        "    if $high_seen = 0",
+        "      let trial = $low + reach",
+        *("      " + line for line in bounded_lines("$trial", ">=", above, "high", settings)),
+        "    end",
+        "  end",
+        "  let reach = 2*reach",
+        "end",
+        "",
+        f"* {name}: bisection of the bracket",
+        "let left = 0",
+        "if $low_seen",
+        "  if $high_seen",
+        f"    let left = ceil(log(($high - $low)/{resolution:g})/log(2) - 1e-6)",
+        "  end",
+        "end",
+        "while left > 0",
         "  let middle = ($low + $high)/2",
         "  set middle = \"$&middle\"",
-        "  alter vtest dc = $middle",
         *("  " + line for line in decision_lines(settings)),
         "  if $up",
         "    set high = $middle",
-        "    set high_seen = 1",
         "  else",
         "    set low = $middle",
-        "    set low_seen = 1",
         "  end",
+        "  let left = left - 1",
         "end",
         f"let t_{name} = ($low + $high)/2",
         f"set t_{name} = \"$&t_{name}\"",
         f"echo \"trim_search {name} code $code cm $cm low $low high $high seen $low_seen $high_seen\"",
     ]
     return body
+
+
+def flip_estimate_lines(code):
+    """Threshold of a code about the flip, between code 16 and the end of the bank on its side."""
+    below_middle = f"({MIDDLE - 1} - {code} + {FLIP_JUMP:g})/{MIDDLE - 1 + FLIP_JUMP:g}"
+    return [
+        f"let flip_estimate = $t_middle + ($t_last - $t_middle)*({code} - {MIDDLE})/{CODES - 1 - MIDDLE}",
+        f"if {code} < {MIDDLE}",
+        f"  let flip_estimate = $t_middle + ($t_first - $t_middle)*{below_middle}",
+        "end",
+    ]
+
+
+def cm_label(cm):
+    return f"{cm:g}".replace(".", "p")
 
 
 def control(settings):
@@ -186,29 +313,35 @@ def control(settings):
         f"* time step from the delay of a clear decision at code {MIDDLE}",
         *code_lines(MIDDLE),
         f"alter vtest dc = {CLEAR_INPUT:g}",
-        f"tran {CLEAR_STEP:g} {CLOCK_DELAY + settings.decide_within:g}",
+        f"tran {CLEAR_STEP:g} {CLOCK_DELAY + CLOCK_HIGH:g}",
         "let last = length(time) - 1",
         "let clear_delay = time[last] - " + f"{CLOCK_DELAY:g}",
         "echo \"trim_clear_delay $&clear_delay\"",
         f"let dt = (time[last] - {CLOCK_DELAY:g})/{settings.steps_per_decision}",
         "set dt = \"$&dt\"",
         "echo \"trim_time_step $dt\"",
+        f"let grid = {GRID_SPACING:g}*dt",
+        "let grid_period = 4*grid",
+        f"alter @vgrid[pulse] = [ 0 1m {MEASURED_EDGE:g} $&grid $&grid $&grid $&grid_period ]",
         "destroy all",
+        "",
+        "* the latch is judged on the measured decision only",
+        "delete all",
+        f"stop when xdut.lp > {LATCH_LEVEL:g} when time > {MEASURED_EDGE:g}",
+        f"stop when xdut.lm > {LATCH_LEVEL:g} when time > {MEASURED_EDGE:g}",
         "",
         f"* untrimmed offset, code {MIDDLE} in the middle of the bank",
         *code_lines(MIDDLE),
-        *search_lines("middle", -UNTRIMMED_SPAN, UNTRIMMED_SPAN, settings),
+        *search_lines("middle", 0, UNTRIMMED_REACH, UNTRIMMED_SPAN, settings),
         "",
         "* half range from the ends of the bank",
         *code_lines(0),
-        *search_lines("first", f"$t_middle + {END_SPAN[0]:g}", f"$t_middle + {END_SPAN[1]:g}", settings, resolution=END_RESOLUTION),
+        *search_lines("first", f"$t_middle + {END_ESTIMATE:g}", END_REACH[0], END_SPAN, settings, resolution=END_RESOLUTION),
         *code_lines(CODES - 1),
-        *search_lines("last", f"$t_middle - {END_SPAN[1]:g}", f"$t_middle - {END_SPAN[0]:g}", settings, resolution=END_RESOLUTION),
-        f"let step = abs($t_first - $t_last)/{CODES - 1}",
-        "set step = \"$&step\"",
+        *search_lines("last", f"$t_middle - {LAST_RATIO:g}*($t_first - $t_middle)", END_REACH[1], END_SPAN, settings,
+                      resolution=END_RESOLUTION),
         "",
         "* code by bisection at zero input; the threshold falls as the code rises",
-        "alter vtest dc = 0",
         "if $t_first <= 0",
         "  set kept = 0",
         f"else",
@@ -226,7 +359,7 @@ def control(settings):
         "      if $above - $below > 1",
         "        let probe = floor(($below + $above)/2)",
         *("        " + line for line in code_lines("probe")),
-        *("        " + line for line in decision_lines(settings)),
+        *("        " + line for line in decision_lines(settings, "0")),
         "        echo \"trim_decision code $code up $up\"",
         "        if $up",
         "          set above = $code",
@@ -244,7 +377,8 @@ def control(settings):
         "        set t_below = $t_middle",
         "      else",
         *("        " + line for line in code_lines("$below")),
-        *("        " + line for line in search_lines("below", 0, f"{FLIP_STEPS}*$step", settings, low_seen=1)),
+        *("        " + line for line in flip_estimate_lines("$below")),
+        *("        " + line for line in search_lines("below", "flip_estimate", FLIP_REACH, FLIP_SPAN, settings, below=0)),
         "      end",
         "    end",
         f"    if $above = {CODES - 1}",
@@ -254,7 +388,8 @@ def control(settings):
         "        set t_above = $t_middle",
         "      else",
         *("        " + line for line in code_lines("$above")),
-        *("        " + line for line in search_lines("above", f"-{FLIP_STEPS}*$step", 0, settings, high_seen=1)),
+        *("        " + line for line in flip_estimate_lines("$above")),
+        *("        " + line for line in search_lines("above", "flip_estimate", FLIP_REACH, FLIP_SPAN, settings, above=0)),
         "      end",
         "    end",
         "    if abs($t_below) <= abs($t_above)",
@@ -266,7 +401,7 @@ def control(settings):
         "end",
         "echo \"trim_kept code $kept\"",
         "",
-        f"* residual at {LOW_CM:g} V common mode",
+        "* residual at the kept code",
         "if $kept = 0",
         "  set t_kept = $t_first",
         "end",
@@ -279,10 +414,21 @@ def control(settings):
         "if $kept = $above",
         "  set t_kept = $t_above",
         "end",
-        f"set cm = {LOW_CM:g}",
-        f"alter vcm dc = {LOW_CM:g}",
         *code_lines("$kept"),
-        *search_lines("low_cm", f"$t_kept - {RESIDUAL_SPAN:g}", f"$t_kept + {RESIDUAL_SPAN:g}", settings),
+        "set t_previous = $t_kept",
+        f"set shift = {FIRST_SHIFT:g}",
+    ]
+    for cm in RESIDUAL_CMS:
+        name = f"residual_{cm_label(cm)}"
+        lines += [
+            f"set cm = {cm:g}",
+            f"alter vcm dc = {cm:g}",
+            *search_lines(name, f"$t_previous + {RESIDUAL_GROWTH[cm]:g}*($shift)", RESIDUAL_REACH[cm], RESIDUAL_SPAN, settings),
+            f"let shift = $t_{name} - $t_previous",
+            "set shift = \"$&shift\"",
+            f"set t_previous = $t_{name}",
+        ]
+    lines += [
         "echo \"trim_gap $&smallest_gap\"",
         "echo \"trim_undecided $&undecided balance $&balance\"",
         f"echo \"{END_MARK}\"",
@@ -290,19 +436,29 @@ def control(settings):
     return lines
 
 
+def clock_corners():
+    """The previous decision, CLOCK_HIGH high in a PERIOD, then the measured one, high to the end of the run."""
+    fall = CLOCK_DELAY + CLOCK_EDGE + CLOCK_HIGH
+    corners = [(0, "0"), (CLOCK_DELAY, "0"), (CLOCK_DELAY + CLOCK_EDGE, "{vdd}"), (fall, "{vdd}"), (fall + CLOCK_EDGE, "0"),
+               (MEASURED_EDGE, "0"), (MEASURED_EDGE + CLOCK_EDGE, "{vdd}")]
+    return " ".join(f"{time:g} {level}" for time, level in corners)
+
+
 def deck(header, netlist, settings=Settings()):
     lines = [
         f"* comparator trim by bisection, generated by {GENERATOR}",
         f".include \"{header}\"",
         f".include \"{netlist}\"",
-        ".option noinit",
+        f".option noinit {TOLERANCES}",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         f"vcm cm 0 dc {TRIM_CM:g}",
-        "vtest diff 0 dc 0",
+        f"vprevious previous 0 pwl(0 0 {CLOCK_DELAY + INPUT_MOVE:g} 0 {CLOCK_DELAY + INPUT_MOVE + 1e-9:g} 0)",
+        "vtest diff previous dc 0",
         "einp inp cm diff 0 0.5",
         "einn inn cm diff 0 -0.5",
-        f"vclk clkc 0 pulse(0 {{vdd}} {CLOCK_DELAY:g} 0.1n 0.1n {2 * DECIDE_WITHIN:g} {4 * DECIDE_WITHIN:g})",
+        f"vclk clkc 0 pwl({clock_corners()})",
+        "vgrid grid 0 pulse(0 1m 1 1n 1n 1n 4n)",
     ]
     for bit in reversed(range(BITS)):
         lines += [f"vbit{bit} bit{bit} 0 dc 0", f"etrim{bit} trim{bit} 0 bit{bit} 0 {{vdd}}"]
@@ -430,17 +586,35 @@ def chosen_code(thresholds, decisions=()):
     return nearer((below, thresholds[below]), (above, thresholds[above]))
 
 
-def figures(record):
+def cm_shift(residuals):
+    """Largest |residual(cm) - residual(0.5 V)| over the other common modes, in volts."""
+    missing = [cm for cm in (TRIM_CM, *RESIDUAL_CMS) if cm not in residuals]
+    if missing:
+        raise TrimError(f"no residual at {', '.join(f'{cm:g} V' for cm in missing)}")
+    return max(abs(residuals[cm] - residuals[TRIM_CM]) for cm in RESIDUAL_CMS)
+
+
+def search_resolution(name, settings=Settings()):
+    return END_RESOLUTION if name in ("first", "last") else settings.resolution
+
+
+def figures(record, settings=Settings()):
     for search in record.searches:
-        if not (search.low_seen and search.high_seen):
-            raise TrimError(f"search {search.name} at code {search.code} and {search.cm:g} V never decided "
-                            f"{'below' if not search.low_seen else 'above'} its trip point, so the trip point "
-                            f"lies outside [{1e3 * search.low:.3f}, {1e3 * search.high:.3f}] mV")
+        if not search.low_seen:
+            raise TrimError(f"search {search.name} at code {search.code} and {search.cm:g} V never decided below its "
+                            f"trip point, so the trip point lies below {1e3 * search.high:.3f} mV")
+        if not search.high_seen:
+            raise TrimError(f"search {search.name} at code {search.code} and {search.cm:g} V never decided above its "
+                            f"trip point, so the trip point lies above {1e3 * search.low:.3f} mV")
         if not search.low < search.high:
             raise TrimError(f"search {search.name} ended with an empty interval")
-    if not record.clear_delay < 0.999 * DECIDE_WITHIN:
+        resolution = search_resolution(search.name, settings)
+        if search.high - search.low > RESOLUTION_SLACK * resolution:
+            raise TrimError(f"search {search.name} ended {1e3 * (search.high - search.low):.4f} mV wide, "
+                            f"more than its resolution of {1e3 * resolution:g} mV")
+    if not record.clear_delay < 0.999 * CLOCK_HIGH:
         raise TrimError(f"the clear decision at {1e3 * CLEAR_INPUT:g} mV was still undecided "
-                        f"{1e9 * DECIDE_WITHIN:g} ns after the clock edge")
+                        f"{1e9 * CLOCK_HIGH:g} ns after the clock edge")
     if record.undecided > MAX_UNDECIDED:
         raise TrimError(f"{record.undecided} comparisons were still undecided {1e9 * DECIDE_WITHIN:g} ns after the "
                         f"clock edge, more than {MAX_UNDECIDED}")
@@ -455,22 +629,24 @@ def figures(record):
     code = chosen_code(thresholds, record.decisions)
     if code != record.kept:
         raise TrimError(f"the run kept code {record.kept}, but its thresholds give code {code}")
-    low_cm = record.search("low_cm")
-    if low_cm.code != code or low_cm.cm != LOW_CM:
-        raise TrimError(f"the residual at {LOW_CM:g} V was measured at code {low_cm.code} and {low_cm.cm:g} V")
+    residuals = {TRIM_CM: thresholds[code]}
+    for cm in RESIDUAL_CMS:
+        search = record.search(f"residual_{cm_label(cm)}")
+        if search.code != code or search.cm != cm:
+            raise TrimError(f"the residual at {cm:g} V was measured at code {search.code} and {search.cm:g} V")
+        residuals[cm] = search.threshold
 
     untrimmed = record.search("middle").threshold
     half_range = 0.5 * (thresholds[0] - thresholds[CODES - 1])
-    residual = thresholds[code]
     values = {
-        "vos_mv": 1e3 * max(abs(residual), abs(low_cm.threshold)),
+        "vos_mv": 1e3 * max(abs(residuals[TRIM_CM]), abs(residuals[LOW_CM])),
+        "cm_shift_mv": 1e3 * cm_shift(residuals),
         "vos_untrimmed_ratio": untrimmed / half_range,
         "code": code,
         "untrimmed_mv": 1e3 * untrimmed,
         "half_range_mv": 1e3 * half_range,
         "step_mv": 1e3 * (thresholds[0] - thresholds[CODES - 1]) / (CODES - 1),
-        "residual_0p5_mv": 1e3 * residual,
-        "residual_0p1_mv": 1e3 * low_cm.threshold,
+        **{f"residual_{cm_label(cm)}_mv": 1e3 * residuals[cm] for cm in (TRIM_CM, *RESIDUAL_CMS)},
         "undecided": record.undecided,
     }
     if 0 < code < CODES - 1 or thresholds[0] > 0 > thresholds[CODES - 1]:
@@ -487,7 +663,7 @@ def trim(header, netlist, folder, settings=Settings()):
         raise TrimError(f"{netlist} defines no subcircuit {CELL}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK_NAME).write_text(deck(header.resolve(), netlist.resolve(), settings))
-    return figures(parse(*run_ngspice(folder)))
+    return figures(parse(*run_ngspice(folder)), settings)
 
 
 def format_value(name, value):

@@ -90,11 +90,30 @@ The step between codes 15 and 16, where bit 4 changes over, is 1.7 times the mea
 
 ### Trim by bisection
 
-`belcap trim` finds the code of one mismatch sample in a single ngspice run whose control script holds every search, without trnoise. It measures the untrimmed offset at code 16 as a threshold and the thresholds at codes 0 and 31 for the half range. It then bisects the code at zero input, measures the two codes about the flip as thresholds and keeps the nearer. Last, it measures the threshold of that code at 0.1 V common mode. The bench trim of signoff/frontend.toml runs the command for every sample, and the rows offset_trimmed (trim.vos_mv, the larger residual at 0.5 V and 0.1 V) and trim_range (trim.vos_untrimmed_ratio, the untrimmed offset over the half range of the same sample) are judged on it.
+`belcap trim` finds the code of one mismatch sample in a single ngspice run whose control script holds every search, without trnoise. It measures the untrimmed offset at code 16 as a threshold and the thresholds at codes 0 and 31 for the half range. It then bisects the code at zero input, measures the two codes about the flip as thresholds and keeps the nearer. Last, it measures the threshold of that code at 0.25 V, 0.1 V and 0 V common mode, each search starting from an estimate drawn from the common modes before it. The bench trim of signoff/frontend.toml runs the command for every sample, and the rows offset_trimmed (trim.vos_mv, the larger residual at 0.5 V and 0.1 V) and trim_range (trim.vos_untrimmed_ratio, the untrimmed offset over the half range of the same sample) are judged on it. trim.cm_shift_mv, the largest difference of the residual at 0.25 V, 0.1 V or 0 V from the residual at 0.5 V, is the figure of the own row cm_shift (the front-end description, section Verification).
 
-Each comparison is a transient from reset that stops once either latch node passes 0.7 V. Its time step is a fortieth of the delay of a clear decision (20 mV), which the run measures first, so the step follows the speed of the corner. A threshold search ends at 0.05 mV, and those at codes 0 and 31 at 0.2 mV, which is enough for the half range. A comparison still undecided 80 ns after the clock edge has met an input within the comparator's resolution of its trip point, and it is taken by the sign of the latch nodes. More than three of them void the sample.
+Each comparison is one transient that begins with a previous decision on 100 mV of the other sign, one clock period (62.5 ns, CLKC high for 42 ns) before the measured clock edge, as in the decision row. The kickback and the recovery of a running conversion are therefore in every measured decision. An input of zero follows -100 mV. The input moves to the measured value 55 ns after the previous edge, as in the decision bench, and the transient stops once either latch node passes 0.7 V after the measured edge. The time step of the measured decision is a fortieth of the delay of a clear decision (20 mV) from reset, which the run measures first, so the step follows the speed of the corner. The previous decision runs on truncation error control alone, at reltol 1e-4 and chgtol 1e-16. At the default tolerances its end state moved the threshold of sample 2 at tt and 0.1 V by 0.12 mV against a run with every step at the time step. Both tight tolerances are needed, since chgtol 1e-16 alone left 0.05 mV at 0 V. A trtol of 14, twice the default, takes a seventh fewer time points but moved the residual of sample 2 at ff_hot and 0 V by 0.047 mV, so trtol stays at its default. A comparison still undecided 80 ns after the clock edge has met an input within the comparator's resolution of its trip point, and it is taken by the sign of the latch nodes. More than three of them void the sample.
+
+A threshold search makes its first comparison at an estimate of the threshold. It then steps away from the estimate in the direction of that decision, doubling the step each time, until a comparison decides the other way. Bisection closes the bracket to 0.05 mV, and to 0.2 mV at codes 0 and 31, which is enough for the half range. Each first step is a power of two times the resolution, so the bisection ends exactly at it, and a run whose log holds a wider bracket fails. The estimate of the untrimmed offset is zero, with a first step of 1.6 mV. Code 0 is first searched 10 mV above code 16 (step 1.6 mV), and code 31 at 0.9 times that distance below code 16 (step 0.4 mV). A code about the flip is estimated on the line from code 16 to the end of the bank on its side, with the step between codes 15 and 16 taken as 1.7 mean steps (step 0.1 mV). Its search never passes zero, whose decision is known from the code bisection, so the sign of its threshold cannot differ from that decision. The residual at 0.25 V is first searched 2.5 mV below the residual at 0.5 V (step 1.6 mV). At 0.1 V and 0 V the shift from the common mode before is taken as 1.7 and 1.6 times the shift before it (steps 0.4 mV and 0.8 mV). These estimates come from the samples of 2026-12-25 at the three corners. A poor estimate costs comparisons but does not change the threshold. A search that steps beyond 40 mV (untrimmed offset), 25 mV (codes 0 and 31), 10 mV (codes about the flip) or 50 mV (residuals) from its estimate without a change of decision fails the sample.
 
 The run time of the bench and a comparison with a reference run of fixed time step are given in the comparator design study, section Trim run time.
+
+The figures below come from `signoff sim signoff/frontend.toml trim --corner C --samples 2 -j 2` on the extracted comparator, run at the three corners on 2026-12-25 with the cm_shift row added to a copy of signoff/frontend.toml.
+
+| corner | sample | code | residual at 0.5 V | at 0.25 V | at 0.1 V | at 0 V | shift |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 16 | -0.33 mV | -1.97 mV | -4.68 mV | -9.05 mV | 8.72 mV |
+| tt | 2 | 16 | -0.14 mV | -3.53 mV | -9.66 mV | -19.69 mV | 19.56 mV |
+| ss_cold | 1 | 31 | 4.83 mV | 4.66 mV | 4.78 mV | -2.52 mV | 7.35 mV |
+| ss_cold | 2 | 21 | -0.06 mV | -2.24 mV | -5.92 mV | -13.76 mV | 13.70 mV |
+| ff_hot | 1 | 14 | -0.01 mV | -3.16 mV | -8.26 mV | -15.32 mV | 15.31 mV |
+| ff_hot | 2 | 13 | 0.26 mV | -5.62 mV | -15.41 mV | -29.16 mV | 29.42 mV |
+
+The shift is largest at 0 V in every sample and misses 0.45 mV by a factor of 16 to 65. Against the same samples from reset (the same command before the change), the previous decision moves the untrimmed offset by +0.04 mV to +0.12 mV and the residual at 0.1 V by +0.31 mV to +0.45 mV where the code stays the same. Sample 1 at ss_cold is the exception. Its untrimmed offset is +7.99 mV after a previous decision against +0.49 mV from reset. At code 16 and +3 mV a previous input of 0 V gives the same decision as one of -100 mV, and both differ from the decision from reset. The shift comes from the state that one clock period leaves, not from the sign of the previous input. At the measured edge the tail node sits at 0.76 V against 0.60 V at the operating point, and the floating switch nodes of the xp bank bits that are off have risen by about 20 mV. A run of sample 2 at tt with every step at the time step gives every threshold within 0.05 mV (one search interval) of the table. The offset distributions below were measured before the previous decision and the two added common modes.
+
+A sample takes 46 s to 66 s of one core, 56 s on average over samples 1 and 2 at the three corners, and makes 40 to 51 comparisons. This is the user time of `belcap trim` on the headers and netlists of these runs, one sample at a time on each of two cores on 2026-12-25, and it varies by about a quarter with the load of the machine. Run side by side on the same machine, sample 2 at tt took 71.0 s and 69 comparisons when every search bisected its whole span, against 45.1 s and 42 comparisons with the present searches. Sample 1 at ss_cold, which keeps code 31 and so has no search about the flip, took 61.1 s and 58 comparisons against 54.0 s and 51. Before the previous decision was added, a sample took 8.0 s to 13.5 s. More than half of the time points of a comparison fall in the previous decision. The 120 samples of the trim rows would take about 110 CPU minutes, against their share of 16 (the front-end description, section Budgets).
+
+Samples 1 and 2 at tt and ff_hot and sample 1 at ss_cold, run again with every step at the time step, give the same codes and every threshold within 0.019 mV of the runs with the previous decision on error control. Both runs of each sample searched to 0.005 mV, and to 0.02 mV at codes 0 and 31. The thresholds at 0.5 V agree to the resolution, and the largest differences are at 0.1 V and 0 V.
 
 ### Offset distributions
 
