@@ -112,7 +112,7 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - The top-plate parasitic budget of 190 fF a side is spent before the switches are counted. A grounded met5 plane over the top-plate pads adds about 70 fF, the comparator's input pair 41 to 43 fF, and a trim bank of 2.6 fF units 81 fF (287 fF if built from unit MIMs).
      - serious
      - met5 stays off the pads unless the extraction shows it within the array's share. Trim capacitors count as DAC capacitance. A ledger gives each cell its share of the 190 fF: array 60 fF, comparator 70 fF, sampling switches 25 fF, connection switch 10 fF, wiring 25 fF (sections Array layout and Budgets).
-     - Not built yet. Each cell's extraction will fill its line of the ledger, and the energy row will judge the sum. The comparator's input capacitance is not yet measured.
+     - Not built yet. Each cell's extraction will fill its line of the ledger, and the energy row will judge the sum. The input capacitance bench gives the first comparator 52 to 65 fF at tt over 0 V to 1 V with CLKC low, and 71.1 fF at ss -40 C and 1.0 V, just over its 70 fF share (comparator datasheet, section Input capacitance). The comparator with a preamplifier is not measured yet.
    * - 20
      - Loading the combined kit library takes about 3.9 s of one core, and the first trim bench took 8 s to 15 s a sample. The 360 samples of the trim rows and their two planted faults then need 48 to 72 CPU minutes against the 28 planned, and the whole run 140 to 180 CPU minutes, more than 60 minutes on 2 cores.
      - serious

@@ -54,15 +54,15 @@ Input-referred rms noise (signoff row noise, at most 0.5 mV):
 | ss -40 C | 0.082 mV | 0.082 mV | 0.069 mV |
 | ff 85 C | 0.205 mV | 0.196 mV | 0.190 mV |
 
-Decision time at 0.88 mV overdrive, the worse of the two signs (signoff row decision, at most 40 ns):
+Decision time at 0.88 mV overdrive about the trip point, after a decision on 100 mV of the other sign, the worse of the two signs (signoff row decision, at most 40 ns; `signoff sim signoff/frontend.toml decision --corner C -j 1` of 2026-12-25):
 
 | corner | 0 V | 0.1 V | 0.2 V | 0.3 V | 0.4 V | 0.5 V |
 |---|---|---|---|---|---|---|
-| tt 27 C | 6.6 ns | 6.3 ns | 6.1 ns | 6.0 ns | 6.0 ns | 6.4 ns |
-| ss -40 C | 23.9 ns | 20.5 ns | 18.9 ns | 18.4 ns | 20.3 ns | 31.7 ns |
+| tt 27 C | 6.6 ns | 6.3 ns | 6.1 ns | 6.0 ns | 6.1 ns | 6.4 ns |
+| ss -40 C | 26.2 ns | 21.3 ns | 19.1 ns | 18.5 ns | 20.3 ns | 31.7 ns |
 | ff 85 C | 4.0 ns | 3.9 ns | 3.8 ns | 3.7 ns | 3.6 ns | 3.6 ns |
 
-The slow corner at 0.5 V sets the decision time, as the pfet pair is weakest there. The trip point that the decision bench finds at code 16 lies between -0.58 mV and +0.27 mV at every corner and common mode of the same run. About half a trim step of that is the imbalance of code 16 itself, where the xp bank holds 16 units and the xn bank 15.
+The slow corner at 0.5 V sets the decision time, as the pfet pair is weakest there. Against a previous decision on 20 mV, the 100 mV decision slows the next one only at ss -40 C and low common mode, by 2.2 ns at 0 V. The trip point that the decision bench finds at code 16 lies between -0.58 mV and +0.27 mV at every corner and common mode of the same run. About half a trim step of that is the imbalance of code 16 itself, where the xp bank holds 16 units and the xn bank 15.
 
 The noise bench finds the integration window T in a transient run and integrates the .noise density of a replica of the input pair, biased at the comparator's own tail and drain voltages in the middle of that window, over a bandwidth of 1/(2T). The figure therefore stands for a white input density of 2 T vn², which transient benches reproduce with `trnoise(NA 50p 0 0)` in series with INP. The comparator averages that source over its own window, and a source of amplitude NA and point spacing NT has a white density of 2 NA² NT, so NA = vn (T/NT)^0.5. The largest NA over the common modes of a corner is used at that corner.
 
@@ -73,6 +73,73 @@ The noise bench finds the integration window T in a transient run and integrates
 | ff 85 C | 0.38, 0.37, 0.49 ns | 0.59 mV |
 
 The bench benches/trnoise_window.sp checks the conversion. Averaged over 4000 windows of 0.4 ns, a source of NA = 1 mV and NT = 50 ps gives 0.334 mV rms, against 0.342 mV from the sum of its linearly interpolated points. The bench benches/noise_counts.sp checks one point on the extracted comparator. At tt and 0.5 V it finds the trip point without noise, sets the input one noise sigma (0.1227 mV) above it, adds the trnoise source of NA = 0.59 mV and counts 200 decisions, one a period. `signoff sim signoff/frontend.toml noise_counts --corner tt --at vcmin=0.5` of 2026-12-24 counted 170 high, a fraction of 0.85, which stands for 1.04 sigma and so for an effective input noise of 0.118 mV against the bench figure of 0.123 mV. The binomial spread of 200 counts allows 0.107 mV to 0.131 mV. Noise of twice the figure would have given a fraction near 0.69, six standard errors away.
+
+## Input capacitance, kickback and power
+
+The figures below come from the extracted comparator, with wiring capacitance, trim code 16 and 10 fF on each output, in runs of 2026-12-25 at the three corners (`signoff sim signoff/frontend.toml BENCH --corner C -j 1`, signoff 1.6c). None of these figures is judged by a row of the specification.
+
+### Input capacitance
+
+The bench benches/input_capacitance.sp reads the capacitance of each input from an .ac run at 1 MHz, as -Im(I)/(2 pi f V) of the source that drives it, while the other input is held by an ideal source at the same voltage. The figure therefore includes the 3.4 fF of wiring between INP and INN. With CLKC low, the state in which the DAC moves and the top plates settle, the tail floats and the input pair is off. With CLKC high the operating point is the decided latch, which holds from the decision to the falling edge, and the pair conducts with both its drain and its source near VDD.
+
+Capacitance of INP (`signoff sim signoff/frontend.toml input_capacitance --corner C -j 1`):
+
+| input voltage | tt, CLKC low | ss, CLKC low | ff, CLKC low | tt, decided | ss, decided | ff, decided |
+|---|---|---|---|---|---|---|
+| 0.0 V | 52.2 fF | 54.2 fF | 52.7 fF | 195.4 fF | 190.6 fF | 197.1 fF |
+| 0.1 V | 53.0 fF | 55.2 fF | 52.5 fF | 192.8 fF | 181.4 fF | 195.8 fF |
+| 0.2 V | 54.0 fF | 56.3 fF | 52.9 fF | 188.5 fF | 159.7 fF | 193.9 fF |
+| 0.3 V | 55.0 fF | 57.5 fF | 53.5 fF | 180.1 fF | 121.2 fF | 191.0 fF |
+| 0.4 V | 56.1 fF | 58.8 fF | 54.2 fF | 163.8 fF | 84.9 fF | 186.3 fF |
+| 0.5 V | 57.3 fF | 60.3 fF | 55.1 fF | 136.7 fF | 68.6 fF | 178.1 fF |
+| 0.6 V | 58.6 fF | 62.0 fF | 56.1 fF | 104.6 fF | 65.5 fF | 163.8 fF |
+| 0.7 V | 60.0 fF | 63.8 fF | 57.1 fF | 80.9 fF | 66.3 fF | 141.9 fF |
+| 0.8 V | 61.6 fF | 65.9 fF | 58.3 fF | 69.9 fF | 66.0 fF | 115.2 fF |
+| 0.9 V | 63.4 fF | 68.3 fF | 59.7 fF | 66.8 fF | 68.3 fF | 92.1 fF |
+| 1.0 V | 65.4 fF | 71.1 fF | 61.2 fF | 66.5 fF | 71.0 fF | 78.0 fF |
+
+INN reads 0.36 fF more than INP at every point with CLKC low. With CLKC low the capacitance rises by 13.2 fF (tt), 17.0 fF (ss) and 8.7 fF (ff) from 0 V to 1 V, as the gate of the pair moves towards the potential of its well. At ss -40 C it passes the comparator's 70 fF share of the top-plate ledger above about 0.95 V, with 71.1 fF on INP and 71.5 fF on INN at 1.0 V. The trim capacitors sit on the integration nodes and are not part of these figures.
+
+The same bench steps INP by 10 mV at 0.5 V through its ideal source and integrates the source current, less that of a run without the step. The step is made once with CLKC held low, once in the decided state, and once 3.9 ns after CLKC falls in a running clock, where the tail has not reached the leakage balance of the operating point.
+
+| corner | .ac, CLKC low | step, CLKC low | step in a running clock | .ac, decided | step, decided |
+|---|---|---|---|---|---|
+| tt 27 C | 57.27 fF | 57.41 fF | 57.12 fF | 136.68 fF | 135.09 fF |
+| ss -40 C | 60.31 fF | 60.38 fF | 59.76 fF | 68.56 fF | 68.17 fF |
+| ff 85 C | 55.10 fF | 55.30 fF | 55.31 fF | 178.06 fF | 177.52 fF |
+
+The two methods agree within 0.4 % with CLKC low and within 1.2 % in the decided state, where the step averages a capacitance that falls steeply about 0.5 V. The running clock changes the CLKC-low figure by at most 0.9 %. By hand, the gate area of one side (22.4 um²) at the 8.16 fF/um² of the pfet_01v8_lvt oxide (toxe 4.23 nm) gives 183 fF, and the extracted wiring of INP adds 15.3 fF, so 198 fF against the 195.4 fF of the decided state at tt and 0 V.
+
+### Kickback
+
+The bench benches/kickback.sp drives each input from an ideal source through 630 ohm, the resistance that gives the 2.37 pF of a side a time constant of 1.5 ns. It makes a decision on 100 mV and then one of the other sign on 1 mV, and integrates the current of each input source from the second rising edge of CLKC to its falling edge (evaluation) and on to the next rising edge (reset). Positive charge flows into the input. The common figure is the mean of the two inputs and the differential figure their difference (`signoff sim signoff/frontend.toml kickback --corner C -j 1`):
+
+| corner | common mode | common, evaluation | differential at +1 mV | differential at -1 mV | common, reset |
+|---|---|---|---|---|---|
+| tt 27 C | 0 V | -81.9 fC | 0.225 fC | -0.059 fC | 81.9 fC |
+| tt 27 C | 0.5 V | -18.5 fC | 0.148 fC | -0.010 fC | 18.5 fC |
+| ss -40 C | 0 V | -47.0 fC | 0.289 fC | -0.133 fC | 47.1 fC |
+| ss -40 C | 0.5 V | -6.9 fC | 0.070 fC | 0.056 fC | 6.8 fC |
+| ff 85 C | 0 V | -114.2 fC | 0.234 fC | -0.059 fC | 114.2 fC |
+| ff 85 C | 0.5 V | -43.8 fC | 0.209 fC | -0.063 fC | 43.8 fC |
+
+The charge is that of the pair's channel, which fills when the tail rises and empties when CLKC falls, so the reset returns what the evaluation took. On a floating top plate of 2.37 pF (tt) or 1.93 pF (ff 85 C) the common charge at 0 V raises both top plates by 35 mV or 59 mV during the evaluation. The differential charge stays below 0.3 fC, or 0.13 mV on 2.37 pF. The same charge flows with an ideal source in place of the 630 ohm (-81.90 fC common at tt and 0 V).
+
+Both figures agree with the input capacitance bench. The common charge at 0.5 V less that at 0 V is the integral over 0 V to 0.5 V of the decided capacitance less the CLKC-low capacitance, 61.8 fC (tt), 39.2 fC (ss) and 68.8 fC (ff) from the table above, against 63.4, 40.2 and 70.3 fC measured. The part of the differential charge that changes with the sign of the input is 1 mV times the same difference of capacitance, 0.143 fC at tt and 0 V against 0.142 fC measured. At ss -40 C and 0 V it is 0.211 fC against 0.136 fC, and 0.08 fC of the differential charge has not returned by the next rising edge.
+
+### Power
+
+The bench benches/comparator_power.sp runs two conversions of 16 periods at 1 MS/s, with CLKC high for 42 ns in periods 4 to 14 and low in periods 15 and 0 to 3, and integrates the VDD charge over the second one. The input is the residue of a conversion of a third of full scale, which changes sign at every decision while its magnitude halves from 333 mV and its common mode falls from 0.5 V. The static current is the mean over the four sampling periods (`signoff sim signoff/frontend.toml comparator_power --corner C -j 1`):
+
+| corner | power | VDD charge a conversion | static current | first decision (0.5 V) | last decision (0 V) |
+|---|---|---|---|---|---|
+| tt 27 C | 5.27 uW | 5274 fC | 2.7 nA | 352 fC | 519 fC |
+| ss -40 C | 4.03 uW | 4032 fC | 0.05 nA | 220 fC | 404 fC |
+| ff 85 C | 6.96 uW | 6964 fC | 879 nA | 458 fC | 652 fC |
+
+Every decision of every run followed the sign of its input. The comparator draws more than the 3 uW of its budget (the front-end description, section Budgets) at every corner. At ff 85 C the leakage adds 0.88 uW.
+
+The run log lists the charge of each period. At tt the 16 periods sum to 5273.9 fC, and 5273.9 fC times 1.0 V over 1 us is 5.274 uW, the printed figure. A decision at 0 V common mode draws 167 fC more than one at 0.5 V. The channel of the pair takes 127 fC of that, twice the difference of the common kickback at the two common modes (section Kickback), since its holes come from VDD through the tail. The operating point with CLKC low gives the same static current at ff 85 C (878.7 nA), but 6.9 nA at tt, where the floating tail finds another leakage balance than in the four sampling periods.
 
 ## Trim
 
