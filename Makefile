@@ -21,12 +21,18 @@ check-env:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A"; exit 1; }
 
-netlist: $(CELLS:%=build/xschem/%.spice)
+netlist: $(CELLS:%=build/xschem/%.spice) build/xschem/preamp/comparator.spice
 
 build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) xschem/xschemrc | check-env
 	$(call NEED_TOOLS,xschem)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+build/xschem/preamp/comparator.spice: xschem/preamp/comparator.sch $(SCHEMATICS) xschem/xschemrc | check-env
+	$(call NEED_TOOLS,xschem)
+	@mkdir -p build/xschem/preamp $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem/preamp $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 layout: $(CELLS:%=build/gds/%.gds)

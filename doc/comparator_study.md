@@ -63,6 +63,45 @@ At tt `belcap trim` stops on samples 25 and 35 with a trim transfer that is not 
 
 The three runs took 22.5 CPU minutes for input_pfet_wider and 24.1 CPU minutes for trim_cap_halved (user and system time, extraction included, each fault on three cores). As fault entries they would add about 23 minutes to the signoff run of .ci/run on 2 cores.
 
+## Comparator with a preamplifier
+
+The second comparator holds the Strong-Arm latch at a fixed input common mode behind a static preamplifier. It is drawn on the schematic in xschem/preamp/comparator.sch, generated with its sub-cells by xschem/preamp/generate.py, and has the ports and the top-level nets lp, lm, xp and xn of the first design, so that the benches and `belcap trim` run on either. It is not laid out yet. Every figure in this section is a schematic run of 2026-12-25 made with `signoff sim signoff/frontend.toml BENCH --schematic --corner C -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout=""`, with the bench named in the text.
+
+A charge pump (cmp_pump) driven from CLKC makes a supply `boost` of 1.70 V at tt, 1.28 V at ss -40 C and 1.60 V at ff 85 C under continuous clocking, held by a 22.4 um by 22.4 um MIM reservoir and clamped by two pfet_01v8_lvt diodes to VDD. The preamplifier (cmp_preamp) runs from it with a tail of 24/4 in six fingers, a cascode of 24/1, and a pfet_01v8_lvt pair of 32/1 in eight fingers whose well sits on the boost, so that the pair stays in saturation at 0 V and the tail at 0.5 V. The bias (cmp_bias) is a 4/4 pfet diode on the boost whose current is sunk by an nfet_01v8 1/4 mirror referred to VDD through a res_xhigh_po_0p35 of l = 900 um, with a second resistor of l = 300 um for the cascode gate. The tail carries 319 nA at tt, 213 nA at ss and 434 nA at ff. While CLKC is low the preamplifier outputs op and om are shorted and cleared to VSS, the latch inputs gp and gm are isolated from them and held at VSS, and the latch is reset. When CLKC rises the preamplifier integrates from zero, and a delay (cmp_delay, a res_xhigh_po_0p35 of l = 32 um on the gate of a pfet_01v8_lvt 8/1.8) clocks the latch about 18 ns later. The latch has inputs of 16/0.35 in four fingers, cross pfets of the same size, nfets of 6/0.15 and the 5-bit trim banks of the first design on xp and xn. The output latch uses two NOR gates with pfet_01v8_lvt pull-ups (cmp_nor2_lvt).
+
+| figure | tt | ss -40 C | ff 85 C | bench |
+|---|---|---|---|---|
+| decision at 0.88 mV after 100 mV of the other sign, 0.5 V and 0 V | 21.9 ns | 23.3 ns | 20.7 ns | preamp_decision |
+| latch clock after CLKC | 18.0 ns | 17.5 ns | 17.5 ns | preamp_decision |
+| untrimmed offset sigma at 0.5 V | 3.06 mV | 3.60 mV | 3.00 mV | preamp_sensitivity |
+| shift sigma to 0.25 V, 0.1 V and 0 V | 0.013, 0.014, 0.013 mV | 0.033, 0.035, 0.036 mV | 0.002, 0.032, 0.074 mV | preamp_sensitivity |
+| trim step at 0.5 V and 0 V | 0.789, 0.787 mV | 0.651, 0.645 mV | 0.904, 0.942 mV | preamp_decision |
+| trim half range at 0.5 V | 12.2 mV | 10.1 mV | 14.0 mV | preamp_decision |
+| VDD power at 1 MS/s, 11 decisions a conversion | 4.39 uW | 3.74 uW | 7.06 uW | preamp_power |
+| mean boost in conversions | 1.64 V | 1.23 V | 1.46 V | preamp_power |
+| largest voltage across two terminals of a device | 1.769 V | 1.339 V | 1.658 V | preamp_power |
+
+The offset and shift sigmas are the weights of the preamp_sensitivity bench (a delvto bisection on one device of each pair, each measured decision after one on -100 mV) times the kit's threshold mismatch of each pair, summed by benches/preamp_offset.py. One bisection step is 7.8 uV, so shifts under about 0.03 mV are at the resolution. Each preamp bench first clocks the pump for 3 us and starts every later transient from the boost it reached, because from the operating point the boost sits near 0.23 V and needs 1 us to 5 us to settle.
+
+Against the targets of the front-end description, section Comparator, the schematic meets the shift (0.074 mV rms at most, against a design target of 0.14 mV), the untrimmed offset (3.6 mV rms at most), the decision time, the trim step (0.94 mV at most) and the 1.8 V rule. It misses three. The power is 4.39 uW at tt, within the 4.5 uW that the description allows where shift or noise need it but above the 3 uW budget, and the trim banks take about 1 uW of it. The trim half range at ss is 10.1 mV against three sigma of 10.8 mV, so trim_range would miss there, as the bank still scales with corner. The shift in a running conversion has terms that the common-mode benches do not hold: at ff the trim step is 4 % larger at 0 V than at 0.5 V, which moves the trimmed threshold of a sample one sigma from the middle code by about 0.14 mV, and the preamplifier gain moves over a conversion by 3.6 % at tt and 8.2 % at ss as the boost droops while the pump idles for five periods. Noise, input capacitance and kickback of this design were not measured in these runs.
+
+### Attempts
+
+The design was reached in two series of attempts from the j4 candidate of the schematic studies (pump, cascoded tail, pair of 32/1 with its well on the boost, output short, clear, isolation and dummies, a latch-clock delay on a pfet_01v8 capacitor, latch cross pfets of 32/0.35 in eight fingers). The attempt netlists are not kept in the project. Only the last attempt of the second series is the drawn schematic.
+
+| attempt | change | tt | ss -40 C | ff 85 C | left because |
+|---|---|---|---|---|---|
+| 1 | j4 as in the studies, with the project's trim banks and output latch | decision 20.7 ns, 4.68 uW | decision 34.9 ns, step 0.57 mV | decision 16.7 ns, step 1.13 mV, latch clock 13.2 ns | the delay is 1.6 times longer at ss than at ff with the kit's resistor corners, the cmp_nor2 pull-ups take 8.6 ns at ss, the ff step exceeds 1.1 mV |
+| 2 | delay on a pfet_01v8_lvt 8/1.8 with l = 32 um, whose inversion charge follows the pfet threshold (delay 18.1, 17.3 and 17.7 ns), cmp_nor2_lvt output latch, cross pfets 16/0.35 in four fingers | 4.28 uW | decision 23.4 ns, half range 13.6 mV | | the bias current follows the boost, so the preamplifier gain rises by 12 % from the first to the eleventh decision of a conversion at tt, about 0.2 mV rms of shift |
+| 3 | bias sunk by a mirror referred to VDD (the drawn design) | table above | table above | table above | kept; the gain still moves by 8.2 % at ss |
+| 1' | j4 drawn a second time, with the bias and tail as in the studies | latch clock 15.8 ns, decision 20.6 ns | decision 34.6 ns | latch clock 13.3 ns | the same delay and output latch findings as attempt 1; the boost droops 0.12 V over the idle periods and the gain at the first decision falls by 8 % |
+| 2' | bias from a VDD reference into an nfet_01v8_lvt diode, delay on a pfet_01v8_lvt 24/1.8 in three fingers | tail 0.19 uA, decision 23.9 ns | decision 31.9 ns | decision 21.3 ns | the tail current fell, so the gain at the latch clock is 1.5 (1.0 at ss), and the delay capacitor draws 350 fC a decision from CLKC |
+| 3' | bias 2/4 with a 1.5/4 mirror, delay capacitor 8/1.8 with l = 37 um | decision 25.3 ns, 4.42 uW and 0.60 uW from CLKC | decision 33.5 ns | decision 22.4 ns | the latch with 32/0.35 cross pfets takes 64 % of the power, the ss decision is 33.5 ns |
+| 4' | cross pfets 16/0.35 in four fingers, lvt pull-ups in the output latch | 4.01 uW and 0.60 uW from CLKC | decision 28.4 ns | | |
+| 5' | delay resistor l = 35 um, reservoir 32 um by 32 um (2 pF) | offset 2.97 mV, shift 0.016 mV, decision 23.5 ns | offset 3.35 mV, shift 0.071 mV, half range 8.1 mV, decision 27.6 ns | offset 3.02 mV, shift 0.074 mV, step 0.96 mV, decision 21.1 ns | meets the shift, but the ss half range (8.1 mV against 10.0 mV of three sigma) and the ss decision are worse than attempt 3 |
+
+Both series agree on the three findings that shaped the design: the kit's resistor corners make an RC delay on a standard-threshold gate capacitor 1.6 times longer at ss than at ff, a pfet_01v8_lvt gate capacitor cancels that, and a bias that follows the boost turns the pump's droop over a conversion into a shift of the threshold between the first and the later decisions. The power target of 3 uW was missed in all eight attempts, between 4.0 and 4.7 uW at tt, because the latch and the trim banks take most of the charge of a decision.
+
 ## Conclusion
 
-The offset_trimmed row needs a latch whose input-referred offset does not move with common mode. A preamplifier with a gain of ten or more ahead of the latch would hold the latch at a fixed common mode. The trim_range row needs a trim whose step does not scale with I/gm, such as a trim bank on the top plates. Both rows are left open in signoff/pending.
+On the first design the offset_trimmed row needs a latch whose input-referred offset does not move with common mode, and the trim_range row needs a trim whose step does not scale with I/gm, such as a trim bank on the top plates. The comparator with a preamplifier meets the first need on its schematic, with a shift of 0.074 mV rms or less over 0 V to 0.5 V. Its trim bank is still on the latch's integration nodes and its half range at ss is short of three sigma. Until it is laid out and signed off, the rows are judged on the first design and stay in signoff/pending.
