@@ -45,6 +45,12 @@ FIRST_SHIFT = -2.5e-3
 RESIDUAL_REACH = {0.25: 32, 0.1: 8, 0.0: 16}
 RESIDUAL_GROWTH = {0.25: 1.0, 0.1: 1.7, 0.0: 1.6}
 
+# A shift below NEAR_SHIFT says little of the next one, so the next residual is then searched at the one
+# before, NEAR_REACH out. The comparator with a preamplifier moves by about 0.05 mV over the whole common mode
+# range, and its residuals at 0.1 V and 0 V took about six comparisons more a sample searched from the shift.
+NEAR_SHIFT = 0.5e-3
+NEAR_REACH = 2
+
 # comparisons
 # Each comparison follows a decision on PREVIOUS_INPUT of the other sign one clock period earlier, in the
 # same transient, with the input moved 55 ns after the previous edge as in the decision bench. Zero input
@@ -79,6 +85,19 @@ PREVIOUS_STEP = 10e-9
 GRID_SPACING = 2.5
 TOLERANCES = "reltol=1e-4 chgtol=1e-16"
 
+# settled supply
+# A supply that a charge pump inside the cell makes from CLKC sits far below its working level at the
+# operating point, and it takes microseconds of clocking to settle. With a settle node the run first clocks
+# the cell for SETTLE_TIME as in a conversion, takes the mean of the node over SETTLE_AVERAGE at its end,
+# and then starts every comparison from the operating point with the node held there by .ic. The
+# operating point clamps the node at SETTLE_START before the settling run.
+SETTLE_TIME = 3e-6
+SETTLE_AVERAGE = 0.25e-6
+SETTLE_STEP = 0.2e-9
+SETTLE_START = 1.5
+SETTLED_RANGE = (0.5, 1.8)
+NODE = re.compile(r"[A-Za-z_][\w.]*")
+
 DECK_NAME = "trim.sp"
 LOG_NAME = "trim_log.txt"
 MESSAGES_NAME = "trim_messages.txt"
@@ -95,6 +114,7 @@ class Settings:
     steps_per_decision: int = STEPS_PER_DECISION
     decide_within: float = DECIDE_WITHIN
     resolution: float = RESOLUTION
+    settle_node: str = None
 
 
 @dataclasses.dataclass(frozen=True)
@@ -123,6 +143,7 @@ class Record:
     undecided: int = 0
     balance: float = 1e9
     clear_delay: float = 0.0
+    settled: float = None
 
     def search(self, name):
         found = [search for search in self.searches if search.name == name]
@@ -212,16 +233,30 @@ def bounded_lines(trial, beyond, bound, side, settings):
     ]
 
 
-def search_lines(name, estimate, reach, span, settings, resolution=None, below=None, above=None):
+def search_lines(name, estimate, reach, span, settings, resolution=None, below=None, above=None, reach_from=None):
     """Threshold search at the present code and common mode, from the estimate; the result is stored as $t_NAME.
 
     The first step out is reach times the resolution. The last decisions below and above the trip point are
     $low and $high. A search that has stepped out beyond span on one side without a decision on it ends with
     that side unseen. An input `below` or `above` the trip point that is known already bounds the search
-    without a comparison.
+    without a comparison. With reach_from, the vector that holds the first step out in volts, reach is the
+    least that it may be, and the steps out end once they have passed span.
     """
     resolution = resolution or settings.resolution
     reach = reach*resolution
+    step_out = [
+        "if $low_seen = 0",
+        "  let trial = $high - reach",
+        *("  " + line for line in bounded_lines("$trial", "<=", below, "low", settings)),
+        "else",
+        "  if $high_seen = 0",
+        "    let trial = $low + reach",
+        *("    " + line for line in bounded_lines("$trial", ">=", above, "high", settings)),
+        "  end",
+        "end",
+    ]
+    if reach_from:
+        step_out = [f"if out < {span:g}", *("  " + line for line in step_out), "end", "let out = out + reach"]
     body = [f"let trial = {estimate}"]
     if below is not None:
         body += [f"if trial < {below} + {resolution/2:g}", f"  let trial = {below} + {resolution/2:g}", "end"]
@@ -241,17 +276,10 @@ def search_lines(name, estimate, reach, span, settings, resolution=None, below=N
         "end",
         "",
         f"* {name}: out from the estimate",
-        f"let reach = {reach:g}",
+        f"let reach = {reach_from or format(reach, 'g')}",
+        *(["let out = 0"] if reach_from else []),
         f"repeat {widenings(span, reach)}",
-        "  if $low_seen = 0",
-        "    let trial = $high - reach",
-        *("    " + line for line in bounded_lines("$trial", "<=", below, "low", settings)),
-        "  else",
-        "    if $high_seen = 0",
-        "      let trial = $low + reach",
-        *("      " + line for line in bounded_lines("$trial", ">=", above, "high", settings)),
-        "    end",
-        "  end",
+        *("  " + line for line in step_out),
         "  let reach = 2*reach",
         "end",
         "",
@@ -295,8 +323,27 @@ def cm_label(cm):
     return f"{cm:g}".replace(".", "p")
 
 
+def settle_lines(node):
+    """A clocked run that settles `node`, whose mean at its end every later run starts from."""
+    return [
+        f"* {node} settled by clocking",
+        f"save v({node})",
+        "alter @vclk[pwl] = [ 0 0 1 0 ]",
+        f"tran {SETTLE_STEP:g} {SETTLE_TIME:g}",
+        f"meas tran settled avg v({node}) from={SETTLE_TIME - SETTLE_AVERAGE:g} to={SETTLE_TIME:g}",
+        "set settled = \"$&settled\"",
+        "echo \"trim_settled $settled\"",
+        "alterparam settle_start = $settled",
+        "alterparam settle_clock = 0",
+        "reset",
+        "destroy all",
+        "",
+    ]
+
+
 def control(settings):
-    lines = [
+    lines = settle_lines(settings.settle_node) if settings.settle_node else []
+    lines += [
         "save v(xdut.lp) v(xdut.lm)",
         f"stop when xdut.lp > {LATCH_LEVEL:g}",
         f"stop when xdut.lm > {LATCH_LEVEL:g}",
@@ -423,7 +470,13 @@ def control(settings):
         lines += [
             f"set cm = {cm:g}",
             f"alter vcm dc = {cm:g}",
-            *search_lines(name, f"$t_previous + {RESIDUAL_GROWTH[cm]:g}*($shift)", RESIDUAL_REACH[cm], RESIDUAL_SPAN, settings),
+            f"let estimate = $t_previous + {RESIDUAL_GROWTH[cm]:g}*($shift)",
+            f"let first_reach = {RESIDUAL_REACH[cm]*settings.resolution:g}",
+            f"if abs($shift) < {NEAR_SHIFT:g}",
+            "  let estimate = $t_previous",
+            f"  let first_reach = {NEAR_REACH*settings.resolution:g}",
+            "end",
+            *search_lines(name, "estimate", min(RESIDUAL_REACH[cm], NEAR_REACH), RESIDUAL_SPAN, settings, reach_from="first_reach"),
             f"let shift = $t_{name} - $t_previous",
             "set shift = \"$&shift\"",
             f"set t_previous = $t_{name}",
@@ -444,7 +497,18 @@ def clock_corners():
     return " ".join(f"{time:g} {level}" for time, level in corners)
 
 
+def settle_deck_lines(node):
+    """The clock of the settling run, in series with vclk, which the run holds at zero meanwhile. The reset
+    after the run restores vclk, and settle_clock set to zero stops the settling clock."""
+    return [
+        f".param settle_start={SETTLE_START:g} settle_clock={{vdd}}",
+        f".ic v({node})={{settle_start}}",
+        f"vsettling settling 0 pulse(0 {{settle_clock}} {CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {CLOCK_HIGH:g} {PERIOD:g})",
+    ]
+
+
 def deck(header, netlist, settings=Settings()):
+    clock_return = "settling" if settings.settle_node else "0"
     lines = [
         f"* comparator trim by bisection, generated by {GENERATOR}",
         f".include \"{header}\"",
@@ -457,9 +521,11 @@ def deck(header, netlist, settings=Settings()):
         "vtest diff previous dc 0",
         "einp inp cm diff 0 0.5",
         "einn inn cm diff 0 -0.5",
-        f"vclk clkc 0 pwl({clock_corners()})",
+        f"vclk clkc {clock_return} pwl({clock_corners()})",
         "vgrid grid 0 pulse(0 1m 1 1n 1n 1n 4n)",
     ]
+    if settings.settle_node:
+        lines += settle_deck_lines(settings.settle_node)
     for bit in reversed(range(BITS)):
         lines += [f"vbit{bit} bit{bit} 0 dc 0", f"etrim{bit} trim{bit} 0 bit{bit} 0 {{vdd}}"]
     lines += [
@@ -530,7 +596,20 @@ def parse(log, messages=""):
     if count != int(count) or count < 0:
         raise TrimError(f"'{undecided[0][0]}' is not a count of comparisons")
     return Record(searches, decisions, code_number(kept[0]), parse_number(gap[0], TrimError), int(count), parse_number(undecided[0][1], TrimError),
-                  parse_number(clear[0], TrimError))
+                  parse_number(clear[0], TrimError), settled_value(log))
+
+
+def settled_value(log):
+    """The settled value of the settle node, or None for a run without one."""
+    lines = re.findall(r"^trim_settled\b.*$", log, re.MULTILINE)
+    if not lines:
+        return None
+    if len(lines) != 1:
+        raise TrimError(f"the run log holds {len(lines)} settled values, not one")
+    fields = lines[0].split()
+    if len(fields) != 2:
+        raise TrimError(f"unreadable settled value line '{lines[0].strip()}'")
+    return parse_number(fields[1], TrimError, "settled value")
 
 
 def code_number(text):
@@ -598,7 +677,20 @@ def search_resolution(name, settings=Settings()):
     return END_RESOLUTION if name in ("first", "last") else settings.resolution
 
 
+def check_settled(record, settings):
+    if not settings.settle_node:
+        if record.settled is not None:
+            raise TrimError("the run log holds a settled value, but the run had no settle node")
+        return
+    if record.settled is None:
+        raise TrimError(f"the run log holds no settled value of {settings.settle_node}")
+    low, high = SETTLED_RANGE
+    if not low <= record.settled <= high:
+        raise TrimError(f"{settings.settle_node} settled at {record.settled:g} V, outside {low:g} V to {high:g} V")
+
+
 def figures(record, settings=Settings()):
+    check_settled(record, settings)
     for search in record.searches:
         if not search.low_seen:
             raise TrimError(f"search {search.name} at code {search.code} and {search.cm:g} V never decided below its "
@@ -649,6 +741,8 @@ def figures(record, settings=Settings()):
         **{f"residual_{cm_label(cm)}_mv": 1e3 * residuals[cm] for cm in (TRIM_CM, *RESIDUAL_CMS)},
         "undecided": record.undecided,
     }
+    if settings.settle_node:
+        values["settled_v"] = record.settled
     if 0 < code < CODES - 1 or thresholds[0] > 0 > thresholds[CODES - 1]:
         below = max(found for found in thresholds if thresholds[found] > 0)
         values["flip_step_mv"] = 1e3 * (thresholds[below] - thresholds[below + 1])
@@ -676,6 +770,9 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help=f"netlist holding {CELL} (default $SIGNOFF_NETLIST)")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--steps", type=int, default=STEPS_PER_DECISION, help="time steps in the delay of a clear decision")
+    parser.add_argument("--settle-node", default="", help=f"node that every comparison starts from settled, after {1e6 * SETTLE_TIME:g} us of "
+                                                          "clocking (a supply that a charge pump makes from CLKC, such as xdut.boost); "
+                                                          "empty for none")
     try:
         args = parser.parse_args(argv)
         for value, option in ((args.header, "--header"), (args.netlist, "--netlist"), (args.dir, "--dir")):
@@ -683,7 +780,10 @@ def main(argv=None):
                 raise UsageError(f"{option} is not given and its SIGNOFF_ variable is not set")
         if args.steps < 10:
             raise UsageError(f"--steps {args.steps} is fewer than 10 time steps for a decision")
-        values = trim(Path(args.header), Path(args.netlist), Path(args.dir), Settings(steps_per_decision=args.steps))
+        if args.settle_node and not NODE.fullmatch(args.settle_node):
+            raise UsageError(f"--settle-node '{args.settle_node}' is not a node name")
+        settings = Settings(steps_per_decision=args.steps, settle_node=args.settle_node or None)
+        values = trim(Path(args.header), Path(args.netlist), Path(args.dir), settings)
     except UsageError as error:
         print(f"belcap trim: {error}", file=sys.stderr)
         return 2

@@ -10,17 +10,19 @@ BEHAVIOURAL = CASES / "trim_behavioural"
 MV = 1e-3
 
 
-def behavioural_netlist(folder, offset, step=1e-3, jump=0.0, cm_slope=0.0, cm_bump=0.0, memory=0.0):
+def behavioural_netlist(folder, offset, step=1e-3, jump=0.0, cm_slope=0.0, cm_bump=0.0, memory=0.0, boost_slope=0.0):
+    folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(f".param trim_offset={offset} trim_step={step} trim_jump={jump} trim_cm_slope={cm_slope} "
-                       f"trim_cm_bump={cm_bump} trim_memory={memory}\n" + (BEHAVIOURAL / "comparator.spice").read_text())
+                       f"trim_cm_bump={cm_bump} trim_memory={memory} trim_boost_slope={boost_slope}\n"
+                       + (BEHAVIOURAL / "comparator.spice").read_text())
     return netlist
 
 
-def behavioural(folder, offset, **parameters):
+def behavioural(folder, offset, settings=trim.Settings(), **parameters):
     """Trim run on the behavioural comparator, whose threshold at code c is offset - step (c - 15.5)."""
     netlist = behavioural_netlist(folder, offset, **parameters)
-    return trim.trim(BEHAVIOURAL / "header.spice", netlist, folder / "run")
+    return trim.trim(BEHAVIOURAL / "header.spice", netlist, folder / "run", settings)
 
 
 def log_of(name):
@@ -144,6 +146,50 @@ def test_search_far_from_its_estimate_steps_out(tmp_path):
     assert values["residual_0p25_mv"] == pytest.approx(0.2 + 10, abs=0.05)
     assert values["residual_0p1_mv"] == pytest.approx(0.2 + 16, abs=0.05)
     assert values["residual_0_mv"] == pytest.approx(0.2 + 20, abs=0.05)
+
+
+def comparisons(folder):
+    """Comparisons of a behavioural run, each stopped by its decision, after the clear decision."""
+    return (folder / "run" / trim.MESSAGES_NAME).read_text().count("condition met") - 1
+
+
+def test_residual_search_that_steps_out_past_its_span_fails(tmp_path):
+    # 450 mV/V puts the residual at 0.25 V at 112.7 mV, past the six steps out to 100.8 mV above its estimate of -2.3 mV
+    with pytest.raises(trim.TrimError, match="search residual_0p25 .* never decided above its trip point, so the trip point lies above 98.50[0-9] mV"):
+        behavioural(tmp_path, offset=3.7e-3, cm_slope=0.45)
+
+
+def test_residual_search_near_the_one_before_that_steps_out_past_its_span_fails(tmp_path):
+    # the bump cancels the slope at 0.25 V, so the residual at 0.1 V is searched 0.1 mV out from 0.2 mV,
+    # and its 60 mV lie past the nine steps out to about 51.3 mV
+    with pytest.raises(trim.TrimError, match="search residual_0p1 .* never decided above its trip point, so the trip point lies above 51.2[0-9]+ mV"):
+        behavioural(tmp_path, offset=3.7e-3, cm_slope=0.15, cm_bump=-0.15 * 0.25)
+
+
+def test_small_shift_searches_the_next_residual_at_the_one_before(tmp_path, monkeypatch):
+    # 0.3 mV/V puts code 19 at 0.2, 0.275, 0.32 and 0.35 mV; the search from the shift finds the same residuals
+    near = behavioural(tmp_path / "near", offset=3.7e-3, cm_slope=0.3e-3)
+    monkeypatch.setattr(trim, "NEAR_SHIFT", 0.0)
+    far = behavioural(tmp_path / "far", offset=3.7e-3, cm_slope=0.3e-3)
+    for cm, expected in ((0.25, 0.275), (0.1, 0.32), (0.0, 0.35)):
+        name = f"residual_{trim.cm_label(cm)}_mv"
+        assert near[name] == pytest.approx(expected, abs=0.05)
+        assert near[name] == pytest.approx(far[name], abs=0.05)
+    assert comparisons(tmp_path / "near") <= comparisons(tmp_path / "far") - 4
+
+
+@pytest.mark.parametrize("bump, near", [(0.4e-3, True), (0.6e-3, False)])
+def test_shift_either_side_of_the_near_limit(tmp_path, monkeypatch, bump, near):
+    # a bump at 0.25 V alone makes the shift there the bump and the shift at 0.1 V its negative; the run with
+    # the present limit must take as many comparisons as the one forced to the search it should choose
+    behavioural(tmp_path / "present", offset=3.7e-3, cm_bump=bump)
+    counts = {}
+    for forced, limit in ((True, 1e-3), (False, 0.0)):
+        monkeypatch.setattr(trim, "NEAR_SHIFT", limit)
+        behavioural(tmp_path / str(forced), offset=3.7e-3, cm_bump=bump)
+        counts[forced] = comparisons(tmp_path / str(forced))
+    assert counts[True] != counts[False]
+    assert comparisons(tmp_path / "present") == counts[near]
 
 
 def test_untrimmed_offset_far_out_is_found(tmp_path):
@@ -334,6 +380,15 @@ def test_recorded_sample_against_the_trim_step_bench():
     assert values["code"] in (15, 16)
 
 
+def test_deck_searches_each_residual_near_the_one_before_after_a_small_shift():
+    text = trim.deck(Path("/h/header.spice"), Path("/n/cells.spice"))
+    for cm, reach in ((0.25, 1.6e-3), (0.1, 0.4e-3), (0.0, 0.8e-3)):
+        name = f"residual_{trim.cm_label(cm)}"
+        search = text[text.index(f"alter vcm dc = {cm:g}\n"):text.index(f"* {name}: bisection")]
+        assert f"let first_reach = {reach:g}\nif abs($shift) < 0.0005\n  let estimate = $t_previous\n  let first_reach = 0.0001\nend\n" in search
+        assert "let reach = first_reach\nlet out = 0\nrepeat 9\n  if out < 0.05\n" in search
+
+
 def test_deck_holds_every_search_and_no_noise():
     text = trim.deck(Path("/h/header.spice"), Path("/n/cells.spice"))
     assert text.startswith("* comparator trim by bisection, generated by belcap trim\n")
@@ -361,3 +416,99 @@ def test_steps_out_reach_just_past_the_span():
     for span, reach in ((40e-3, 1.6e-3), (25e-3, 1.6e-3), (10e-3, 0.1e-3), (50e-3, 0.4e-3), (3.2e-3, 1.6e-3)):
         count = trim.widenings(span, reach)
         assert reach * (2**count - 1) >= span > reach * (2**(count - 1) - 1)
+
+
+# settled supply
+
+SETTLED = trim.Settings(settle_node="xdut.boost")
+
+
+def settled_log(value):
+    return recorded().replace("trim_clear_delay", f"trim_settled {value}\ntrim_clear_delay", 1)
+
+
+def test_deck_without_a_settle_node_has_no_settling_run():
+    text = trim.deck(Path("/h/header.spice"), Path("/n/cells.spice"))
+    for absent in (".ic", "alterparam", "reset", "vsettling", "settle_start", "trim_settled"):
+        assert absent not in text
+    assert "vclk clkc 0 pwl(" in text
+
+
+def test_deck_with_a_settle_node_settles_before_every_search():
+    text = trim.deck(Path("/h/header.spice"), Path("/n/cells.spice"), SETTLED)
+    assert ".param settle_start=1.5 settle_clock={vdd}\n" in text
+    assert ".ic v(xdut.boost)={settle_start}\n" in text
+    assert "vclk clkc settling pwl(" in text
+    assert "vsettling settling 0 pulse(0 {settle_clock} 2e-10 1e-10 1e-10 4.2e-08 6.25e-08)\n" in text
+    control = text[text.index(".control"):]
+    settling = control[:control.index("reset\n")]
+    assert "alter @vclk[pwl] = [ 0 0 1 0 ]\ntran 2e-10 3e-06\n" in settling
+    assert "meas tran settled avg v(xdut.boost) from=2.75e-06 to=3e-06\n" in settling
+    assert "alterparam settle_start = $settled\nalterparam settle_clock = 0\n" in settling
+    assert settling.count("\ntran ") == 1
+    assert "stop when" not in settling
+    later = control[control.index("reset\n"):]
+    assert "trim_settled" not in later and "alterparam" not in later
+    assert later.index(f"tran {trim.CLEAR_STEP:g} ") < later.index("trim_search middle")
+
+
+def test_run_with_a_settle_node_compares_from_the_settled_value(tmp_path):
+    # 2 mV a volt of boost: settled near 1.68 V, code 16 sits 3.4 mV above its 3.2 mV without the boost;
+    # without settling the boost only starts to rise in each comparison
+    values = behavioural(tmp_path, offset=3.7e-3, settings=SETTLED, boost_slope=2e-3)
+    assert 1.6 < values["settled_v"] < 1.75
+    assert values["untrimmed_mv"] == pytest.approx(3.2 + 2 * values["settled_v"], abs=0.05)
+    values = behavioural(tmp_path, offset=3.7e-3, boost_slope=2e-3)
+    assert "settled_v" not in values
+    assert values["untrimmed_mv"] < 3.2 + 0.5
+
+
+def test_settle_node_that_the_netlist_lacks_fails(tmp_path):
+    with pytest.raises(trim.TrimError):
+        behavioural(tmp_path, offset=3.7e-3, settings=trim.Settings(settle_node="xdut.absent"))
+
+
+def test_settled_value_just_inside_either_bound_passes():
+    for value in ("0.5", "1.8", "1.70123"):
+        values = trim.figures(trim.parse(settled_log(value)), SETTLED)
+        assert values["settled_v"] == pytest.approx(float(value))
+
+
+@pytest.mark.parametrize("value", ["0.4999", "1.8001"])
+def test_settled_value_just_outside_a_bound_fails(value):
+    with pytest.raises(trim.TrimError, match=f"settled at {value} V, outside 0.5 V to 1.8 V"):
+        trim.figures(trim.parse(settled_log(value)), SETTLED)
+
+
+def test_missing_settled_value_fails():
+    with pytest.raises(trim.TrimError, match="no settled value of xdut.boost"):
+        trim.figures(trim.parse(recorded()), SETTLED)
+
+
+@pytest.mark.parametrize("line", ["trim_settled", "trim_settled $settled", "trim_settled nan", "trim_settled 1.7 V",
+                                  "trim_settled 1.7\ntrim_settled 1.7"])
+def test_garbled_settled_value_fails(line):
+    log = recorded().replace("trim_clear_delay", f"{line}\ntrim_clear_delay", 1)
+    with pytest.raises(trim.TrimError):
+        trim.figures(trim.parse(log), SETTLED)
+
+
+def test_settled_value_without_a_settle_node_fails():
+    with pytest.raises(trim.TrimError, match="no settle node"):
+        trim.figures(trim.parse(settled_log("1.7")))
+
+
+def test_settle_node_that_is_not_a_name_is_refused(tmp_path, capsys):
+    status = trim.main(["--header", str(BEHAVIOURAL / "header.spice"), "--netlist", str(BEHAVIOURAL / "comparator.spice"),
+                        "--dir", str(tmp_path), "--settle-node", "xdut.boost)"])
+    assert status == 2
+    assert "not a node name" in capsys.readouterr().err
+
+
+def test_empty_settle_node_runs_without_settling(tmp_path, capsys):
+    netlist = behavioural_netlist(tmp_path, offset=3.7e-3)
+    status = trim.main(["--header", str(BEHAVIOURAL / "header.spice"), "--netlist", str(netlist), "--dir", str(tmp_path / "run"),
+                        "--settle-node", ""])
+    assert status == 0
+    assert "settled_v" not in capsys.readouterr().out
+    assert "vsettling" not in (tmp_path / "run" / trim.DECK_NAME).read_text()

@@ -57,7 +57,7 @@ On a fresh clone with an empty HOME, pinned to 2 cores (2026-12-25), `make` took
 | `belcap energy [--unit-ff U \| --unit-json F] [--cpt X] [--cpb X]` | average energy of the conventional, monotonic and split tri-level schemes, conversion-only and over whole cycles, with and without parasitics; in C Vref² without a unit |
 | `belcap energy --spice [--unit-ff U]` | the same sequences counted in ngspice on an array of kit MIM units, against the model |
 | `belcap mismatch [--samples 500] [--sigma 0.01] [--seed 1]` | behavioural Monte Carlo of DNL and INL at sigma0/C of the unit |
-| `belcap trim [--header H --netlist N --dir D]` | trim code of one comparator mismatch sample by bisection, and the residual offset at 0.5 V and 0.1 V common mode; the command of the signoff bench trim, which sets the three paths |
+| `belcap trim [--header H --netlist N --dir D] [--settle-node NODE]` | trim code of one comparator mismatch sample by bisection, and the residual offset at 0.5 V, 0.25 V, 0.1 V and 0 V common mode, with NODE (a pumped supply) settled by clocking first; the command of the signoff bench trim, which sets the three paths and takes NODE from the variable trim_settle_node |
 | `belcap offsets build/sim_trim40_tt/spec ... [--svg F] [--csv FOLDER]` | table of the offset distributions from trim bench runs (`signoff sim ... trim --out`), with histograms in SVG; --csv writes each corner's figures, which belcap offsets reads back |
 | `belcap post noise` or `belcap post decision` | figures of a signoff bench run, called by the bench in its run folder |
 

@@ -159,6 +159,8 @@ The step between codes 15 and 16, where bit 4 changes over, is 1.7 times the mea
 
 `belcap trim` finds the code of one mismatch sample in a single ngspice run whose control script holds every search, without trnoise. It measures the untrimmed offset at code 16 as a threshold and the thresholds at codes 0 and 31 for the half range. It then bisects the code at zero input, measures the two codes about the flip as thresholds and keeps the nearer. Last, it measures the threshold of that code at 0.25 V, 0.1 V and 0 V common mode, each search starting from an estimate drawn from the common modes before it. The bench trim of signoff/frontend.toml runs the command for every sample, and the rows offset_trimmed (trim.vos_mv, the larger residual at 0.5 V and 0.1 V) and trim_range (trim.vos_untrimmed_ratio, the untrimmed offset over the half range of the same sample) are judged on it. trim.cm_shift_mv, the largest difference of the residual at 0.25 V, 0.1 V or 0 V from the residual at 0.5 V, is the figure of the own row cm_shift (the front-end description, section Verification).
 
+A comparator that makes a supply from CLKC, such as the boost of the comparator with a preamplifier, starts far from its working level at the operating point. With `--settle-node`, `belcap trim` first clocks the cell for 3 us, takes the mean of the node over the last 0.25 us, and starts every later transient with the node held there by `.ic`. The run fails where the settled value lies outside 0.5 V to 1.8 V. The bench trim passes the variable trim_settle_node of signoff/frontend.toml, which is empty for this comparator and xdut.boost for the comparator with a preamplifier. A residual search whose shift from the common mode before it is under 0.5 mV starts at the residual before, 0.1 mV out, in place of the estimate from the shift.
+
 Each comparison is one transient that begins with a previous decision on 100 mV of the other sign, one clock period (62.5 ns, CLKC high for 42 ns) before the measured clock edge, as in the decision row. The kickback and the recovery of a running conversion are therefore in every measured decision. An input of zero follows -100 mV. The input moves to the measured value 55 ns after the previous edge, as in the decision bench, and the transient stops once either latch node passes 0.7 V after the measured edge. The time step of the measured decision is a fortieth of the delay of a clear decision (20 mV) from reset, which the run measures first, so the step follows the speed of the corner. The previous decision runs on truncation error control alone, at reltol 1e-4 and chgtol 1e-16. At the default tolerances its end state moved the threshold of sample 2 at tt and 0.1 V by 0.12 mV against a run with every step at the time step. Both tight tolerances are needed, since chgtol 1e-16 alone left 0.05 mV at 0 V. A trtol of 14, twice the default, takes a seventh fewer time points but moved the residual of sample 2 at ff_hot and 0 V by 0.047 mV, so trtol stays at its default. A comparison still undecided 80 ns after the clock edge has met an input within the comparator's resolution of its trip point, and it is taken by the sign of the latch nodes. More than three of them void the sample.
 
 A threshold search makes its first comparison at an estimate of the threshold. It then steps away from the estimate in the direction of that decision, doubling the step each time, until a comparison decides the other way. Bisection closes the bracket to 0.05 mV, and to 0.2 mV at codes 0 and 31, which is enough for the half range. Each first step is a power of two times the resolution, so the bisection ends exactly at it, and a run whose log holds a wider bracket fails. The estimate of the untrimmed offset is zero, with a first step of 1.6 mV. Code 0 is first searched 10 mV above code 16 (step 1.6 mV), and code 31 at 0.9 times that distance below code 16 (step 0.4 mV). A code about the flip is estimated on the line from code 16 to the end of the bank on its side, with the step between codes 15 and 16 taken as 1.7 mean steps (step 0.1 mV). Its search never passes zero, whose decision is known from the code bisection, so the sign of its threshold cannot differ from that decision. The residual at 0.25 V is first searched 2.5 mV below the residual at 0.5 V (step 1.6 mV). At 0.1 V and 0 V the shift from the common mode before is taken as 1.7 and 1.6 times the shift before it (steps 0.4 mV and 0.8 mV). These estimates come from the samples of 2026-12-25 at the three corners. A poor estimate costs comparisons but does not change the threshold. A search that steps beyond 40 mV (untrimmed offset), 25 mV (codes 0 and 31), 10 mV (codes about the flip) or 50 mV (residuals) from its estimate without a change of decision fails the sample.
