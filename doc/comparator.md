@@ -180,10 +180,6 @@ The figures below come from `signoff sim signoff/frontend.toml trim --corner C -
 
 The shift is largest at 0 V in every sample and misses 0.45 mV by a factor of 16 to 65. Against the same samples from reset (the same command before the change), the previous decision moves the untrimmed offset by +0.04 mV to +0.12 mV and the residual at 0.1 V by +0.31 mV to +0.45 mV where the code stays the same. Sample 1 at ss_cold is the exception. Its untrimmed offset is +7.99 mV after a previous decision against +0.49 mV from reset. At code 16 and +3 mV a previous input of 0 V gives the same decision as one of -100 mV, and both differ from the decision from reset. The shift comes from the state that one clock period leaves, not from the sign of the previous input. At the measured edge the tail node sits at 0.76 V against 0.60 V at the operating point, and the floating switch nodes of the xp bank bits that are off have risen by about 20 mV. A run of sample 2 at tt with every step at the time step gives every threshold within 0.05 mV (one search interval) of the table. The offset distributions below were measured before the previous decision and the two added common modes.
 
-A sample takes 46 s to 66 s of one core, 56 s on average over samples 1 and 2 at the three corners, and makes 40 to 51 comparisons. This is the user time of `belcap trim` on the headers and netlists of these runs, one sample at a time on each of two cores on 2026-12-25, and it varies by about a quarter with the load of the machine. Run side by side on the same machine, sample 2 at tt took 71.0 s and 69 comparisons when every search bisected its whole span, against 45.1 s and 42 comparisons with the present searches. Sample 1 at ss_cold, which keeps code 31 and so has no search about the flip, took 61.1 s and 58 comparisons against 54.0 s and 51. Before the previous decision was added, a sample took 8.0 s to 13.5 s. More than half of the time points of a comparison fall in the previous decision. The 120 samples of the trim rows would take about 110 CPU minutes, against their share of 16 (the front-end description, section Budgets).
-
-Samples 1 and 2 at tt and ff_hot and sample 1 at ss_cold, run again with every step at the time step, give the same codes and every threshold within 0.019 mV of the runs with the previous decision on error control. Both runs of each sample searched to 0.005 mV, and to 0.02 mV at codes 0 and 31. The thresholds at 0.5 V agree to the resolution, and the largest differences are at 0.1 V and 0 V.
-
 ### Offset distributions
 
 The figures below come from `signoff sim signoff/frontend.toml trim --corner C --samples 40 --out build/sim_trim40_C` on the extracted comparator, run at the three corners on 2026-12-24 (40 mismatch samples a corner, seeds 1 to 40). The same runs repeated on 2026-12-25 gave the same table to the last digit. `belcap offsets` writes the table from the runs and keeps the per-sample figures in doc/data/, and `make offsets-plot` draws the plot from those files. The coverage is the larger of |mean ± 3 sigma| of the untrimmed offset over the half range of each sample. The trim_range row holds it to 1 and reports the same figures for these runs. The step is the mean step over the code range at 0.5 V.

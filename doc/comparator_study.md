@@ -33,9 +33,13 @@ A larger latch pfet loads the latch nodes and weighs more at low common mode, wh
 
 ## Trim run time
 
-A trim sample takes 8 s to 15 s of one core. This is the user time of single runs on the build machine (tt 8 s to 13 s, ss 13 s to 15 s, ff 8 s to 10 s), and the spread comes from the load of the machine. The 120 samples of the offset_trimmed and trim_range rows took 27 CPU minutes in `signoff sim signoff/frontend.toml trim --corner C --samples 40` at the three corners, with eight runs at a time. In the signoff run of .ci/run on 2 cores on 2026-12-25, made before the end searches were coarsened to their present resolution (the comparator datasheet, section Trim), they added about 21 minutes. The spec check took 1831 s in that run, against 591 s without the trim rows in the run of 2026-12-24.
+Before the previous decision was added, a trim sample took 8 s to 15 s of one core. This is the user time of single runs on the build machine (tt 8 s to 13 s, ss 13 s to 15 s, ff 8 s to 10 s), and the spread comes from the load of the machine. The 120 samples of the offset_trimmed and trim_range rows took 27 CPU minutes in `signoff sim signoff/frontend.toml trim --corner C --samples 40` at the three corners, with eight runs at a time. In the signoff run of .ci/run on 2 cores on 2026-12-25, made before the end searches were coarsened to their present resolution (the comparator datasheet, section Trim), they added about 21 minutes. The spec check took 1831 s in that run, against 591 s without the trim rows in the run of 2026-12-24.
 
 The time step of each comparison follows the speed of the corner, and the comparison stops once the latch has decided. For sample 2 at tt and ss, a reference run with a fixed 20 ps step and the decision read 16 ns (tt) or 30 ns (ss) after the edge gives thresholds within 0.06 mV of those of `belcap trim`. At ss the two codes about the flip lie within 0.01 mV of the same distance from zero, and the reference keeps the other one.
+
+With a previous decision before every comparison, a sample takes 46 s to 66 s of one core, 56 s on average over samples 1 and 2 at the three corners, and makes 40 to 51 comparisons. This is the user time of `belcap trim` on the headers and netlists of these runs, one sample at a time on each of two cores on 2026-12-25, and it varies by about a quarter with the load of the machine. Run side by side on the same machine, sample 2 at tt took 71.0 s and 69 comparisons when every search bisected its whole span, against 45.1 s and 42 comparisons with the present searches. Sample 1 at ss_cold, which keeps code 31 and so has no search about the flip, took 61.1 s and 58 comparisons against 54.0 s and 51. More than half of the time points of a comparison fall in the previous decision. The 120 samples of the trim rows would take about 110 CPU minutes, against their share of 16 (the front-end description, section Budgets).
+
+Samples 1 and 2 at tt and ff_hot and sample 1 at ss_cold, run again with every step at the time step, give the same codes and every threshold within 0.019 mV of the runs with the previous decision on error control. Both runs of each sample searched to 0.005 mV, and to 0.02 mV at codes 0 and 31. The thresholds at 0.5 V agree to the resolution, and the largest differences are at 0.1 V and 0 V.
 
 ## Planted faults
 
