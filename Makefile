@@ -3,7 +3,7 @@ PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PDK_ROOT
 
-CELLS = comparator
+CELLS = comparator cmp_preamp
 SCHEMATICS = $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 STUDY = build/study
 ENGINE = belcap/engine.py belcap/scheme.py
@@ -37,8 +37,8 @@ build/xschem/preamp/comparator.spice: xschem/preamp/comparator.sch $(SCHEMATICS)
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-# Magic exits 0 even where a generator or a GDS write fails, so its folder is emptied first and comparator.py
-# stops on any device cell that is missing
+# Magic exits 0 even where a generator or a GDS write fails, so its folder is emptied first and the placement
+# script stops on any device cell that is missing
 build/gds/comparator.gds: layout/comparator_devices.tcl layout/comparator.py layout/cells.py | check-env
 	$(call NEED_TOOLS,magic)
 	$(NEED_KLAYOUT)
@@ -46,6 +46,14 @@ build/gds/comparator.gds: layout/comparator_devices.tcl layout/comparator.py lay
 	@mkdir -p build/layout/comparator build/gds
 	$(MAGIC) layout/comparator_devices.tcl </dev/null
 	$(PYTHON_EXE) layout/comparator.py build/layout/comparator $@
+
+build/gds/cmp_preamp.gds: layout/cmp_preamp_devices.tcl layout/cmp_preamp.py layout/cells.py | check-env
+	$(call NEED_TOOLS,magic)
+	$(NEED_KLAYOUT)
+	@rm -rf build/layout/cmp_preamp
+	@mkdir -p build/layout/cmp_preamp build/gds
+	$(MAGIC) layout/cmp_preamp_devices.tcl </dev/null
+	$(PYTHON_EXE) layout/cmp_preamp.py build/layout/cmp_preamp $@
 
 study: $(STUDY)/size.txt $(STUDY)/energy.txt $(STUDY)/energy_spice.txt $(STUDY)/mismatch.txt
 

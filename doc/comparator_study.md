@@ -69,7 +69,7 @@ The three runs took 22.5 CPU minutes for input_pfet_wider and 24.1 CPU minutes f
 
 ## Comparator with a preamplifier
 
-The second comparator holds the Strong-Arm latch at a fixed input common mode behind a static preamplifier. It is drawn on the schematic in xschem/preamp/comparator.sch, generated with its sub-cells by xschem/preamp/generate.py, and has the ports and the top-level nets lp, lm, xp and xn of the first design, so that the benches and `belcap trim` run on either. It is not laid out yet. Every figure in this section is a schematic run of 2026-12-25 made with `signoff sim signoff/frontend.toml BENCH --schematic --corner C -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout=""`, with the bench named in the text.
+The second comparator holds the Strong-Arm latch at a fixed input common mode behind a static preamplifier. It is drawn on the schematic in xschem/preamp/comparator.sch, generated with its sub-cells by xschem/preamp/generate.py, and has the ports and the top-level nets lp, lm, xp and xn of the first design, so that the benches and `belcap trim` run on either. Of its cells only the preamplifier core is laid out so far (section Preamplifier layout below). Every figure in this section is a schematic run of 2026-12-25 made with `signoff sim signoff/frontend.toml BENCH --schematic --corner C --at vcmin=V -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout=""`, with the bench named in the text and V the common modes of its figures (0.5, 0.25, 0.1 and 0 for preamp_sensitivity, 0.5 and 0 for preamp_decision).
 
 A charge pump (cmp_pump) driven from CLKC makes a supply `boost` of 1.70 V at tt, 1.28 V at ss -40 C and 1.60 V at ff 85 C under continuous clocking, held by a 22.4 um by 22.4 um MIM reservoir and clamped by two pfet_01v8_lvt diodes to VDD. The preamplifier (cmp_preamp) runs from it with a tail of 24/4 in six fingers, a cascode of 24/1, and a pfet_01v8_lvt pair of 32/1 in eight fingers whose well sits on the boost, so that the pair stays in saturation at 0 V and the tail at 0.5 V. The bias (cmp_bias) is a 4/4 pfet diode on the boost whose current is sunk by an nfet_01v8 1/4 mirror referred to VDD through a res_xhigh_po_0p35 of l = 900 um, with a second resistor of l = 300 um for the cascode gate. The tail carries 319 nA at tt, 213 nA at ss and 434 nA at ff. While CLKC is low the preamplifier outputs op and om are shorted and cleared to VSS, the latch inputs gp and gm are isolated from them and held at VSS, and the latch is reset. When CLKC rises the preamplifier integrates from zero, and a delay (cmp_delay, a res_xhigh_po_0p35 of l = 32 um on the gate of a pfet_01v8_lvt 8/1.8) clocks the latch about 18 ns later. The latch has inputs of 16/0.35 in four fingers, cross pfets of the same size, nfets of 6/0.15 and the 5-bit trim banks of the first design on xp and xn. The output latch uses two NOR gates with pfet_01v8_lvt pull-ups (cmp_nor2_lvt).
 
@@ -105,6 +105,31 @@ The design was reached in two series of attempts from the j4 candidate of the sc
 | 5' | delay resistor l = 35 um, reservoir 32 um by 32 um (2 pF) | offset 2.97 mV, shift 0.016 mV, decision 23.5 ns | offset 3.35 mV, shift 0.071 mV, half range 8.1 mV, decision 27.6 ns | offset 3.02 mV, shift 0.074 mV, step 0.96 mV, decision 21.1 ns | meets the shift, but the ss half range (8.1 mV against 10.0 mV of three sigma) and the ss decision are worse than attempt 3 |
 
 Both series agree on the three findings that shaped the design: the kit's resistor corners make an RC delay on a standard-threshold gate capacitor 1.6 times longer at ss than at ff, a pfet_01v8_lvt gate capacitor cancels that, and a bias that follows the boost turns the pump's droop over a conversion into a shift of the threshold between the first and the later decisions. The power target of 3 uW was missed in all eight attempts, between 4.0 and 4.7 uW at tt, because the latch and the trim banks take most of the charge of a decision.
+
+### Preamplifier layout
+
+The preamplifier core (cmp_preamp) is laid out as a cell of its own, and passes the DRC, LVS and extraction checks of the signoff run. Its devices come from Magic's generators (layout/cmp_preamp_devices.tcl), and placement and wiring are done by klayout.db (layout/cmp_preamp.py). `make layout` writes build/gds/cmp_preamp.gds. The cell measures 23.5 um by 25.8 um (606.3 um2).
+
+The input pair is placed at the top in two rows of six units of W = 8 um in two fingers, ordered D A B B A D and D B A A B D, where A is a unit of XMIP and B one of XMIN, so both devices share one centroid in x and in y. The end dummies have gate, source and drain tied to BOOST. As in the first comparator, each row carries its tail, drain and gate buses on met2 between met2 shields on BOOST, the outputs and inputs leave on mirror-image met3 trunks, and the tail reaches both rows on the centre line. The top side of the pair's tap ring is 0.25 um further out than in the first comparator, because at that spacing it coupled 2 % more to INN than to INP.
+
+The tail XMT and the cascode XMCAS are placed side by side below the pair, each in two rows of three fingers of w = 4 um. The upper row of each is flipped, so the gates of both rows join in one met1 plate between them and the sources run straight to the tap ring. XMT shares BOOST with the pair through met1 straps between their rings. XMCAS has its own n-well, whose ring is on middle, 1.4 um from the BOOST wells. LVS compares the units with the schematic's single devices after parallel merging. The cell holds no substrate tap, as it has no ground port, so the level above must enclose it in its substrate ring.
+
+| port | layer | place |
+|---|---|---|
+| INP, OM | met3 | left trunks of the pair |
+| INN, OP | met3 | right trunks of the pair |
+| PB | met2 | left edge, from the XMT gate plate |
+| PC | met2 | right edge, from the XMCAS gate plate |
+| BOOST | met1 | top side of the pair's tap ring |
+
+The extracted wiring capacitance is 137.1 fF in all (`signoff run signoff/frontend.toml --only drawn` of 2026-12-25, figure cmp_preamp.wiring_fF).
+
+| net | wiring capacitance |
+|---|---|
+| INP, INN | 14.51 fF, 14.58 fF |
+| OM, OP | 11.94 fF, 11.99 fF |
+| tail | 24.83 fF |
+| middle | 23.26 fF |
 
 ## Conclusion
 
