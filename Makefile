@@ -3,7 +3,7 @@ PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PDK_ROOT
 
-CELLS = comparator cmp_preamp
+CELLS = comparator cmp_preamp cmp_delay cmp_bias cmp_pump
 SCHEMATICS = $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 STUDY = build/study
 ENGINE = belcap/engine.py belcap/scheme.py
@@ -54,6 +54,30 @@ build/gds/cmp_preamp.gds: layout/cmp_preamp_devices.tcl layout/cmp_preamp.py lay
 	@mkdir -p build/layout/cmp_preamp build/gds
 	$(MAGIC) layout/cmp_preamp_devices.tcl </dev/null
 	$(PYTHON_EXE) layout/cmp_preamp.py build/layout/cmp_preamp $@
+
+build/gds/cmp_delay.gds: layout/cmp_delay_devices.tcl layout/cmp_delay.py layout/cells.py | check-env
+	$(call NEED_TOOLS,magic)
+	$(NEED_KLAYOUT)
+	@rm -rf build/layout/cmp_delay
+	@mkdir -p build/layout/cmp_delay build/gds
+	$(MAGIC) layout/cmp_delay_devices.tcl </dev/null
+	$(PYTHON_EXE) layout/cmp_delay.py build/layout/cmp_delay $@
+
+build/gds/cmp_bias.gds: layout/cmp_bias_devices.tcl layout/cmp_bias.py layout/cells.py | check-env
+	$(call NEED_TOOLS,magic)
+	$(NEED_KLAYOUT)
+	@rm -rf build/layout/cmp_bias
+	@mkdir -p build/layout/cmp_bias build/gds
+	$(MAGIC) layout/cmp_bias_devices.tcl </dev/null
+	$(PYTHON_EXE) layout/cmp_bias.py build/layout/cmp_bias $@
+
+build/gds/cmp_pump.gds: layout/cmp_pump_devices.tcl layout/cmp_pump.py layout/cells.py | check-env
+	$(call NEED_TOOLS,magic)
+	$(NEED_KLAYOUT)
+	@rm -rf build/layout/cmp_pump
+	@mkdir -p build/layout/cmp_pump build/gds
+	$(MAGIC) layout/cmp_pump_devices.tcl </dev/null
+	$(PYTHON_EXE) layout/cmp_pump.py build/layout/cmp_pump $@
 
 study: $(STUDY)/size.txt $(STUDY)/energy.txt $(STUDY)/energy_spice.txt $(STUDY)/mismatch.txt
 

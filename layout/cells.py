@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
 }
@@ -104,7 +104,8 @@ class Canvas:
                 index = source.find_layer(*LAYERS[layer])
                 region = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
                 shapes[layer] = [polygon.bbox().to_dtype(source.dbu) for polygon in region.merged().each()]
-            diff = shapes["diff"][0]
+            # a device with no diffusion (a resistor or a capacitor) is placed by its bounding box
+            diff = shapes["diff"][0] if shapes["diff"] else top.dbbox()
             strips = sorted((box for box in shapes["met1"] if box.overlaps(diff)), key=lambda box: box.left)
             gates = [box for box in shapes["met1"] if not box.overlaps(diff)]
             self.masters[name] = (cell, diff, strips, gates)

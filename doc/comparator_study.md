@@ -69,7 +69,7 @@ The three runs took 22.5 CPU minutes for input_pfet_wider and 24.1 CPU minutes f
 
 ## Comparator with a preamplifier
 
-The second comparator holds the Strong-Arm latch at a fixed input common mode behind a static preamplifier. It is drawn on the schematic in xschem/preamp/comparator.sch, generated with its sub-cells by xschem/preamp/generate.py, and has the ports and the top-level nets lp, lm, xp and xn of the first design, so that the benches and `belcap trim` run on either. Of its cells only the preamplifier core is laid out so far (section Preamplifier layout below). Every figure in this section is a schematic run of 2026-12-25 made with `signoff sim signoff/frontend.toml BENCH --schematic --corner C --at vcmin=V -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout=""`, with the bench named in the text and V the common modes of its figures (0.5, 0.25, 0.1 and 0 for preamp_sensitivity, 0.5 and 0 for preamp_decision).
+The second comparator holds the Strong-Arm latch at a fixed input common mode behind a static preamplifier. It is drawn on the schematic in xschem/preamp/comparator.sch, generated with its sub-cells by xschem/preamp/generate.py, and has the ports and the top-level nets lp, lm, xp and xn of the first design, so that the benches and `belcap trim` run on either. Of its cells the preamplifier core, the delay, the bias and the pump are laid out so far (sections Preamplifier layout and Delay, bias and pump layout below). Every figure in this section is a schematic run of 2026-12-25 made with `signoff sim signoff/frontend.toml BENCH --schematic --corner C --at vcmin=V -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout=""`, with the bench named in the text and V the common modes of its figures (0.5, 0.25, 0.1 and 0 for preamp_sensitivity, 0.5 and 0 for preamp_decision).
 
 A charge pump (cmp_pump) driven from CLKC makes a supply `boost` of 1.70 V at tt, 1.28 V at ss -40 C and 1.60 V at ff 85 C under continuous clocking, held by a 22.4 um by 22.4 um MIM reservoir and clamped by two pfet_01v8_lvt diodes to VDD. The preamplifier (cmp_preamp) runs from it with a tail of 24/4 in six fingers, a cascode of 24/1, and a pfet_01v8_lvt pair of 32/1 in eight fingers whose well sits on the boost, so that the pair stays in saturation at 0 V and the tail at 0.5 V. The bias (cmp_bias) is a 4/4 pfet diode on the boost whose current is sunk by an nfet_01v8 1/4 mirror referred to VDD through a res_xhigh_po_0p35 of l = 900 um, with a second resistor of l = 300 um for the cascode gate. The tail carries 319 nA at tt, 213 nA at ss and 434 nA at ff. While CLKC is low the preamplifier outputs op and om are shorted and cleared to VSS, the latch inputs gp and gm are isolated from them and held at VSS, and the latch is reset. When CLKC rises the preamplifier integrates from zero, and a delay (cmp_delay, a res_xhigh_po_0p35 of l = 32 um on the gate of a pfet_01v8_lvt 8/1.8) clocks the latch about 18 ns later. The latch has inputs of 16/0.35 in four fingers, cross pfets of the same size, nfets of 6/0.15 and the 5-bit trim banks of the first design on xp and xn. The output latch uses two NOR gates with pfet_01v8_lvt pull-ups (cmp_nor2_lvt).
 
@@ -130,6 +130,38 @@ The extracted wiring capacitance is 137.1 fF in all (`signoff run signoff/fronte
 | OM, OP | 11.94 fF, 11.99 fF |
 | tail | 24.83 fF |
 | middle | 23.26 fF |
+
+### Delay, bias and pump layout
+
+The delay (cmp_delay), the bias (cmp_bias) and the pump (cmp_pump) are laid out in the same way as the preamplifier core, each as a cell of its own with a device script and a placement script in layout/, and pass the DRC, LVS and extraction checks of the signoff run. Every resistor is drawn by the generator as straight segments in one guard ring on VSS and joined in series by met1 at alternate ends, so LVS sums the segments to the schematic's length and no bend enters the extracted value.
+
+In cmp_delay the resistor RD is four segments of 8 um at the left. The devices are placed to its right in a band of columns, each an nfet under a flipped pfet with the gates joined between the rows: MCLEAR, the inverter MDP and MDN, and the two inputs of the NOR gate XGATE, which is drawn flat. The gate capacitor MCAP is drawn as two fingers of 4/1.8 above the VDD rail in the same n-well, with source, drain and well on VDD. INB runs on met3 over the band from the NOR input to the gate of MCLEAR.
+
+In cmp_bias one block of 32 segments of 37.5 um holds both resistors, eight in series for RC and 24 for RR, so that every end is a head at the top. The diode MB is drawn as two fingers of 2/4 in its own n-well, ringed on BOOST, and the mirror pair MNR and MNS stands beside it under one nsdm, with the sources tied to the upper side of the resistor ring. PB, ng and PC reach the devices on three met2 lanes across the top heads, so no two cross.
+
+In cmp_pump the reservoir CR is placed at the right, and the flying capacitors CA and CB above the wells at the left. The cross nfets MNA and MNB sit in a p-well tapped to VDD inside a deep n-well of 5.6 um by 4.8 um, whose n-well ring reaches 0.4 um out and 1.03 um in. The ring is tied to VDD as well, so that no junction around the p-well is forward biased while the boost starts from below VDD at power-up. The cross pfets MPA and MPB and the first clamp diode MC1 are placed in an n-well of their own on BOOST to the right, and the clock inverters XI1 to XI3 below. That n-well, the n-well of the inverters and the n-well of MC2, which is on clamp, keep 4.5 um from the deep n-well (KLayout nwell.7). Each pair is cross-coupled in place, with nodea on met2 to the gate of the second device and nodeb on met3 to that of the first, and the two pairs are joined on met4 below the flying capacitors. Other met3 keeps 1.34 um from a capacitor (Magic capm.11) and 1.2 um from its lower plate (KLayout capm.2b). The phases reach the lower plates on met3, and nodea and nodeb the upper plates on met4. The only substrate tap of cmp_pump is the VSS rail of the inverters.
+
+| cell | size | area | wiring capacitance |
+|---|---|---|---|
+| cmp_delay | 13.2 um by 13.8 um | 181.6 um2 | 22.85 fF |
+| cmp_bias | 27.6 um by 48.9 um | 1350.7 um2 | 42.02 fF |
+| cmp_pump | 43.1 um by 23.5 um | 1011.9 um2 | 101.81 fF |
+
+| cell | port | layer | place |
+|---|---|---|---|
+| cmp_delay | VDD, VSS | met1 | rails above and below the band |
+| cmp_delay | IN | met1 | first resistor head |
+| cmp_delay | INB | met3 | line over the band |
+| cmp_delay | OUT | met2 | NOR output lane |
+| cmp_bias | BOOST | met1 | ring of MB |
+| cmp_bias | VDD | met1 | last RR head, brought out above the ring |
+| cmp_bias | VSS | met1 | source tie of MNS |
+| cmp_bias | PB, PC | met1 | first and last RC heads |
+| cmp_pump | VDD, VSS | met1 | inverter rails |
+| cmp_pump | CLK | met2 | gate via of XI1 |
+| cmp_pump | BOOST | met1 | ring of the cross pfets' n-well |
+
+The areas and wiring capacitances are the figures CELL.area_um2 and CELL.wiring_fF of `signoff run signoff/frontend.toml --only drawn` of 2026-12-25. Of the wiring, ramp carries 5.69 fF in cmp_delay, PB, ng and PC carry 5.60 fF, 5.24 fF and 3.66 fF in cmp_bias, and in cmp_pump phasea and phaseb carry 9.73 fF and 8.91 fF and nodea and nodeb 9.28 fF and 9.75 fF.
 
 ## Conclusion
 
