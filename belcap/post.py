@@ -12,6 +12,9 @@ import numpy as np
 from belcap.parsing import parse_number
 
 
+BOLTZMANN = 1.380649e-23
+
+
 class BenchError(Exception):
     pass
 
@@ -65,6 +68,50 @@ def noise(folder):
     return integrated_noise(frequency, density, window)
 
 
+def density_at(frequency, density, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"{at:g} Hz lies outside the spectrum")
+    return float(np.interp(at, frequency, density))
+
+
+def preamp_noise(folder):
+    """Input-referred noise at the latch clock of the comparator with a preamplifier, and its parts.
+
+    The preamplifier integrates from cleared outputs over the window from the release of the short
+    to the latch clock, on top of the reset noise 2 kT/C that the clear and short switches leave
+    on its outputs. The latch integrates over its own window. Reset and latch noise are divided by
+    the gain that the preamplifier has built up at the latch clock.
+    """
+    log = (folder / "run.log").read_text(errors="replace")
+    window = read_value(log, "t_int_s")
+    latch_window = read_value(log, "t_latch_s")
+    gain = read_value(log, "gain")
+    capacitance = read_value(log, "c_out_f")
+    temperature = read_value(log, "temperature_c") + 273.15
+    if not gain > 1:
+        raise BenchError(f"preamplifier gain {gain} at the latch clock is not above 1")
+    if not 1e-15 < capacitance < 1e-12:
+        raise BenchError(f"preamplifier output capacitance {capacitance} F lies outside 1 fF to 1 pF")
+    if not 200 < temperature < 450:
+        raise BenchError(f"temperature {temperature} K lies outside 200 K to 450 K")
+    frequency, density = read_spectrum(folder / "preamp_density.txt")
+    latch_frequency, latch_density = read_spectrum(folder / "latch_density.txt")
+    preamp = integrated_noise(frequency, density, window)
+    latch = integrated_noise(latch_frequency, latch_density, latch_window) / gain
+    reset = math.sqrt(2 * BOLTZMANN * temperature / capacitance) / gain
+    white = density_at(frequency, density, 10e6)
+    return {
+        "vn_mv": math.sqrt(preamp**2 + reset**2 + latch**2) * 1e3,
+        "vn_preamp_mv": preamp * 1e3,
+        "vn_reset_mv": reset * 1e3,
+        "vn_latch_mv": latch * 1e3,
+        "vn_preamp_white_mv": white / math.sqrt(2 * window) * 1e3,
+        "preamp_density_nv": white * 1e9,
+        "latch_density_nv": density_at(latch_frequency, latch_density, 1e9) * 1e9,
+        "c_out_ff": capacitance * 1e15,
+    }
+
+
 def worst_decision(log):
     trip = read_value(log, "trip_v")
     bound = read_value(log, "trip_bound_v")
@@ -98,12 +145,15 @@ def run_folder():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="belcap post", description=__doc__)
-    parser.add_argument("bench", choices=["noise", "decision"])
+    parser.add_argument("bench", choices=["noise", "preamp_noise", "decision"])
     args = parser.parse_args(argv)
     try:
         folder = run_folder()
         if args.bench == "noise":
             print(f"vn_mv = {noise(folder) * 1e3:.4f}")
+        elif args.bench == "preamp_noise":
+            for name, value in preamp_noise(folder).items():
+                print(f"{name} = {value:.4f}")
         else:
             log = (folder / "run.log").read_text(errors="replace")
             print(f"t_ns = {worst_decision(log) * 1e9:.3f}")

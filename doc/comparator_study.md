@@ -87,7 +87,33 @@ A charge pump (cmp_pump) driven from CLKC makes a supply `boost` of 1.70 V at tt
 
 The offset and shift sigmas are the weights of the preamp_sensitivity bench (a delvto bisection on one device of each pair, each measured decision after one on -100 mV) times the kit's threshold mismatch of each pair, summed by benches/preamp_offset.py. One bisection step is 7.8 uV, so shifts under about 0.03 mV are at the resolution. Each preamp bench first clocks the pump for 3 us and starts every later transient from the boost it reached, because from the operating point the boost sits near 0.23 V and needs 1 us to 5 us to settle.
 
-Against the targets of the front-end description, section Comparator, the schematic meets the shift (0.074 mV rms at most, against a design target of 0.14 mV), the untrimmed offset (3.6 mV rms at most), the decision time, the trim step (0.94 mV at most) and the 1.8 V rule. It misses three. The power is 4.39 uW at tt, within the 4.5 uW that the description allows where shift or noise need it but above the 3 uW budget, and the trim banks take about 1 uW of it. The trim half range at ss is 10.1 mV against three sigma of 10.8 mV, so trim_range would miss there, as the bank still scales with corner. The shift in a running conversion has terms that the common-mode benches do not hold: at ff the trim step is 4 % larger at 0 V than at 0.5 V, which moves the trimmed threshold of a sample one sigma from the middle code by about 0.14 mV, and the preamplifier gain moves over a conversion by 3.6 % at tt and 8.2 % at ss as the boost droops while the pump idles for five periods. Noise, input capacitance and kickback of this design were not measured in these runs.
+Against the targets of the front-end description, section Comparator, the schematic meets the shift (0.074 mV rms at most, against a design target of 0.14 mV), the untrimmed offset (3.6 mV rms at most), the decision time, the trim step (0.94 mV at most) and the 1.8 V rule. It misses three. The power is 4.39 uW at tt, within the 4.5 uW that the description allows where shift or noise need it but above the 3 uW budget, and the trim banks take about 1 uW of it. The trim half range at ss is 10.1 mV against three sigma of 10.8 mV, so trim_range would miss there, as the bank still scales with corner. The shift in a running conversion has terms that the common-mode benches do not hold: at ff the trim step is 4 % larger at 0 V than at 0.5 V, which moves the trimmed threshold of a sample one sigma from the middle code by about 0.14 mV, and the preamplifier gain moves over a conversion by 3.6 % at tt and 8.2 % at ss as the boost droops while the pump idles for five periods. Noise and the loads on the inputs are given in the next section.
+
+### Noise and loads
+
+The preamp_noise bench refers three parts of the noise to the input at the latch clock. The preamplifier integrates from cleared outputs over the window T from the release of the output short to the latch clock, and its part is the .noise density of a replica of the bias and preamplifier, held at the mean boost and output levels of that window, integrated over 1/(2T). The clear and short switches leave 2kT/C on each output, where C is found from a differential test current into the outputs. The latch input pair adds its own noise over its window. These two parts are divided by the gain that the preamplifier has built up at the latch clock, which agrees with gm T/C within 0.5 % at every corner. The table gives the largest figure over 0 V, 0.1 V and 0.5 V common mode, with its parts at 0.5 V (`--at vcmin=0,0.1,0.5`). The noise row allows 0.5 mV.
+
+| corner | vn | preamplifier | reset | latch | gain | T | C |
+|---|---|---|---|---|---|---|---|
+| tt 27 C | 0.382 mV | 0.319 mV | 0.193 mV | 0.082 mV | 2.88 | 17.7 ns | 26.8 fF |
+| ss -40 C | 0.393 mV | 0.306 mV | 0.235 mV | 0.074 mV | 2.04 | 16.9 ns | 28.1 fF |
+| ff 85 C | 0.398 mV | 0.336 mV | 0.186 mV | 0.104 mV | 3.20 | 17.3 ns | 27.8 fF |
+
+The common mode changes the noise by less than 6 %, since the latch sees the preamplifier outputs and not the inputs. The reset part is 25 % to 37 % of the noise power and falls with a larger output capacitance only as the square root, while the gain falls linearly, so the outputs are left at their own and the switches' capacitance. The noise is two to five times that of the first design (0.069 mV to 0.205 mV on its extracted layout) and stays within the row with about 20 % margin on the schematic.
+
+The bench preamp_noise_counts checks one point (tt, 0.5 V, `--at vcmin=0.5`). It finds the trip point without noise, sets the input one vn above it, adds trnoise sources sized from the three parts (the latch part as drain current noise of one latch input device, gm times its gate noise) and counts 256 decisions. It counted 209 high, a fraction of 0.816, against Phi(1) = 0.841, or 0.846 after the loss of the linear interpolation between trnoise points. The fraction stands for 0.42 mV of effective noise, and two standard errors of 256 counts allow 0.35 mV to 0.52 mV. Noise of twice the figure would give a fraction near 0.69, six standard errors away. As for the first design, the counts check the window and the referral to the input, not the .noise densities.
+
+The load benches follow those of the first design (comparator datasheet, sections Input capacitance, Kickback and Power), with the pump settled first. Because the input pair conducts in both phases, the input capacitance hardly depends on the clock.
+
+| corner | INP, CLKC low, 0 V, 0.5 V, 1.0 V | INP, running clock at 0.5 V | kickback of a decision, common, 0 V and 0.5 V | VDD power | CLKC power | static current |
+|---|---|---|---|---|---|---|
+| tt 27 C | 44.8, 49.3, 55.9 fF | 47.3 to 48.1 fF | -0.005, 0.079 fC | 4.32 uW | 0.66 uW | 493 nA |
+| ss -40 C | 49.7, 57.0, 67.9 fF | 54.2 to 54.8 fF | 0.042, 0.070 fC | 3.69 uW | 0.49 uW | 341 nA |
+| ff 85 C | 45.8, 50.1, 56.3 fF | 48.2 to 49.1 fF | -4.23, -0.40 fC | 7.03 uW | 0.82 uW | 2266 nA |
+
+The input capacitance stays within the comparator's 70 fF share at every corner (67.9 fF at ss and 1.0 V), and the .ac and step methods agree within 0.3 %. The differential kickback stays below 0.04 fC, against up to 0.29 fC for the first design, and the common kickback is under 0.1 fC except at ff and 0 V. There a decided comparator also shows 68 fF at 0 V in a running clock against about 45 fF elsewhere, probably because the preamplifier outputs integrate on until CLKC falls and the pair leaves saturation; this was not checked on waveforms. The charge of the evaluation and of the reset does not cancel over a period (0.38 fC net at tt), and at ff 85 C only about 0.6 uA of the 2.27 uA static current is bias and tail, the rest being leakage that was not traced. The VDD power of preamp_comparator_power agrees with preamp_power within 1.6 %. The isolation switches are not in the noise bench; their part is estimated at about 0.07 mV, which would add about 2 % to vn.
+
+Every figure of this section is a schematic run of 2026-12-25, `signoff sim signoff/frontend.toml BENCH --schematic --corner C -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout="" -D trim_settle_node=xdut.boost` with the bench and common modes named above (preamp_input_capacitance, preamp_kickback and preamp_comparator_power need no --at). One preamp_noise run takes about 200 s of one core, and preamp_noise_counts 20 minutes.
 
 ### Attempts
 
