@@ -102,7 +102,7 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - A static preamplifier whose outputs are shorted until the latch's clock edge has built up only 0.06 to 0.36 of its gain when the latch fires, for a time constant of 13 ns. The latch's own noise (0.13 to 0.21 mV) and offset reach the input multiplied by 3 to 17, which breaks the noise row and the offset budget of the trim.
      - serious
      - The short is released while the DAC settles, the preamplifier's time constant is held to about 4 ns at ss -40 C, and noise and offset are judged with the comparator's timing as drawn (section Comparator).
-     - Partly built. On the schematic of the comparator with a preamplifier the short is released at the CLKC edge and the latch fires about 18 ns later at every corner (cmp_delay), when the preamplifier output for 0.88 mV is 1.5 mV to 2.5 mV. Its decision after 100 mV of the other sign takes 23.3 ns at ss -40 C (preamp_decision bench). The noise with the latch included and the rows on the extracted design wait for its layout.
+     - Partly built. On the schematic of the comparator with a preamplifier the short is released at the CLKC edge and the latch fires about 18 ns later at every corner (cmp_delay), when the preamplifier has a gain of 2.0 to 3.2. Its decision after 100 mV of the other sign takes 23.3 ns at ss -40 C (preamp_decision bench). The noise with the latch and the reset of the outputs included is 0.382 mV to 0.398 mV, of which the latch gives 0.074 mV to 0.104 mV, and decision counts under trnoise agree at tt (preamp_noise and preamp_noise_counts benches, comparator design study, section Noise and loads). The rows on the extracted design wait for the layout of the whole comparator.
    * - 18
      - With both top plates near 0.5 V the connection switch (nfet_01v8_lvt, gate at VDD) does not conduct (1.1 MOhm um at tt, 69 MOhm um at ss). A trim bank on one top-plate net then acts on one sub-array at the first decision and on both at the later ones. A 2.5 mV step measured 4.9 mV at ss after 60 ns, which leaves a trimmed part 2.5 LSB off at mid-scale. A comparator bench with one input capacitor cannot show this.
      - serious
@@ -112,7 +112,7 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - The top-plate parasitic budget of 190 fF a side is spent before the switches are counted. A grounded met5 plane over the top-plate pads adds about 70 fF, the comparator's input pair 41 to 43 fF, and a trim bank of 2.6 fF units 81 fF (287 fF if built from unit MIMs).
      - serious
      - met5 stays off the pads unless the extraction shows it within the array's share. Trim capacitors count as DAC capacitance. A ledger gives each cell its share of the 190 fF: array 60 fF, comparator 70 fF, sampling switches 25 fF, connection switch 10 fF, wiring 25 fF (sections Array layout and Budgets).
-     - Not built yet. Each cell's extraction will fill its line of the ledger, and the energy row will judge the sum. The input capacitance bench gives the first comparator 52 to 65 fF at tt over 0 V to 1 V with CLKC low, and 71.1 fF at ss -40 C and 1.0 V, just over its 70 fF share (comparator datasheet, section Input capacitance). The comparator with a preamplifier is not measured yet.
+     - Not built yet. Each cell's extraction will fill its line of the ledger, and the energy row will judge the sum. The input capacitance bench gives the first comparator 52 to 65 fF at tt over 0 V to 1 V with CLKC low, and 71.1 fF at ss -40 C and 1.0 V, just over its 70 fF share (comparator datasheet, section Input capacitance). On the schematic of the comparator with a preamplifier the input capacitance is 44.8 fF to 67.9 fF over 0 V to 1 V and the three corners, the largest at ss -40 C and 1.0 V (preamp_input_capacitance bench, comparator design study, section Noise and loads). The preamplifier core, its bias, pump and delay are laid out and extracted as cells of their own, and the whole comparator is not.
    * - 20
      - Loading the combined kit library takes about 3.9 s of one core, and the first trim bench took 8 s to 15 s a sample. The 360 samples of the trim rows and their two planted faults then need 48 to 72 CPU minutes against the 28 planned, and the whole run 140 to 180 CPU minutes, more than 60 minutes on 2 cores.
      - serious
@@ -137,7 +137,7 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - Found by the schematic studies of comparator candidates. A bench that reads the first decision after the operating point misses what the latch's reset does to a preamplifier. One candidate showed a shift of 0.28 mV at ff on first decisions and 4.55 mV on later ones, because the reset kicked the preamplifier outputs to -0.41 V. belcap trim starts every comparison from the operating point.
      - serious
      - Every comparison of an offset or trim search follows at least one earlier clocked decision on an input of the other sign (section Comparator).
-     - Not built yet. belcap trim still starts each comparison from the operating point, which is sound only for the drawn comparator without a preamplifier. The case will be covered by belcap trim and the offset rows on the comparator with a preamplifier.
+     - Covered by belcap trim, which makes every comparison of its searches and residuals after a clocked decision on 100 mV of the other sign, and by its tests. The preamp_decision bench times the decision after such a decision at 0 V and 0.5 V. A pumped supply is first settled by clocking, and its settled value starts every later comparison (option --settle-node, comparator datasheet, section Trim).
 
 Row 12 rests on the trim step of the comparator. On the extracted comparator the trim is 51 % stronger at 0.1 V than at 0.5 V at ss -40 C and 23 % stronger at tt (comparator datasheet, section Trim). The unit is a 1.68 um by 0.15 um nfet_01v8 MOS capacitor with its own switch, and the half range is half the difference of the trip points at codes 0 and 31. The figures below come from the trim_step bench on the comparator schematic (`signoff sim signoff/frontend.toml trim_step --schematic --corner C --at vcmin=0.5,0.1`).
 

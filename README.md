@@ -4,11 +4,12 @@ Belcap sizes and calibrates low-voltage SAR converters on SKY130 (sky130A) and i
 
 ## Where the design stands
 
-The front-end description (doc/frontend.md) gives the front end as it is to be built, and its section Verification lists the rows that sign it off. Only the comparator is drawn so far.
+The front-end description (doc/frontend.md) gives the front end as it is to be built, and its section Verification lists the rows that sign it off. Only the comparator is drawn so far, in two designs.
 
 | cell | state |
 |---|---|
 | comparator | drawn as a Strong-Arm latch with a 5-bit trim bank; DRC, LVS, extraction and the noise and decision rows pass at the three corners; offset_trimmed and trim_range miss at every corner, because the offset moves with the input common mode (comparator datasheet, section Trim) |
+| cmp_preamp, cmp_bias, cmp_pump, cmp_delay | cells of the comparator with a preamplifier, which is drawn on the schematic (xschem/preamp/) and meets the common-mode shift there; these four are laid out and pass DRC, LVS and extraction, the whole comparator is not laid out yet, and the rows are still judged on the first design (comparator design study, section Comparator with a preamplifier) |
 | dac_array, dac_drivers, sample_switch, connect_switch, frontend | not drawn |
 
 Nothing is signed off yet: `signoff run signoff/frontend.toml` ends in SIGNOFF OPEN, and every row that is not met, every cell and planted fault that is not built, stands with its reason in signoff/pending, which .ci/run prints.
@@ -66,6 +67,10 @@ On a fresh clone with an empty HOME, pinned to 2 cores (2026-12-25), `make` took
 ## Sign-off
 
 `signoff run signoff/frontend.toml` judges DRC, LVS and extraction of every drawn cell and every row of the specification on the extracted netlists, at the three corners of the specification. The specification is signoff/frontend.limits.toml, a locked copy that the project never edits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+The comparator with a preamplifier is simulated on its schematic by passing it in place of the first design:
+
+    signoff sim signoff/frontend.toml BENCH --schematic --corner tt -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout="" -D trim_settle_node=xdut.boost
 
 ## Layout of the repository
 
