@@ -1,0 +1,37 @@
+set out build/layout/comparator_preamp
+
+# load alone would read a stray NAME.mag from the working folder, or complain that there is none
+proc new_cell {name} {
+    cellname create $name
+    load $name
+}
+
+proc device {name type args} {
+    global out
+    new_cell $name
+    magic::gencell sky130::$type ${name}_0 {*}$args
+    gds write $out/$name.gds
+}
+
+# the first gencell of a session needs a box in an edit cell
+new_cell comparator_preamp_scratch
+box 0 0 0 0
+
+# latch, with the trim banks and inverters of the first comparator
+device pair_unit sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 2 guard 0 topc 1 botc 0
+device latch_pfet sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 4 guard 0 topc 1 botc 0
+device latch_nfet sky130_fd_pr__nfet_01v8_lvt w 3 l 0.15 nf 1 guard 0 topc 1 botc 0
+device nor_pfet sky130_fd_pr__pfet_01v8_lvt w 2.52 l 0.35 nf 1 guard 0 topc 1 botc 0
+device nor_nfet sky130_fd_pr__nfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0
+device inverter_pfet sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0
+device small_nfet sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+device trim_unit sky130_fd_pr__nfet_01v8 w 1.68 l 0.15 nf 1 guard 0 topc 1 botc 0
+
+# switches between the preamplifier and the latch
+device short_nfet sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 1 guard 0 topc 1 botc 0
+device short_pfet sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 nf 1 guard 0 topc 1 botc 0
+device pass_nfet sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15 nf 1 guard 0 topc 1 botc 0
+device pass_pfet sky130_fd_pr__pfet_01v8_lvt w 1 l 0.35 nf 1 guard 0 topc 1 botc 0
+device clear_nfet sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 1 botc 0
+
+quit -noprompt

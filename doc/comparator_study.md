@@ -69,7 +69,7 @@ The three runs took 22.5 CPU minutes for input_pfet_wider and 24.1 CPU minutes f
 
 ## Comparator with a preamplifier
 
-The second comparator holds the Strong-Arm latch at a fixed input common mode behind a static preamplifier. It is drawn on the schematic in xschem/preamp/comparator.sch, generated with its sub-cells by xschem/preamp/generate.py, and has the ports and the top-level nets lp, lm, xp and xn of the first design, so that the benches and `belcap trim` run on either. Of its cells the preamplifier core, the delay, the bias and the pump are laid out so far (sections Preamplifier layout and Delay, bias and pump layout below). Every figure in this section is a schematic run of 2026-12-25 made with `signoff sim signoff/frontend.toml BENCH --schematic --corner C --at vcmin=V -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout=""`, with the bench named in the text and V the common modes of its figures (0.5, 0.25, 0.1 and 0 for preamp_sensitivity, 0.5 and 0 for preamp_decision, 0.5 for preamp_power).
+The second comparator holds the Strong-Arm latch at a fixed input common mode behind a static preamplifier. It is drawn on the schematic in xschem/preamp/comparator.sch, generated with its sub-cells by xschem/preamp/generate.py, and has the ports and the top-level nets lp, lm, xp and xn of the first design, so that the benches and `belcap trim` run on either. It is laid out as a whole on the cells of sections Preamplifier layout and Delay, bias and pump layout (section Comparator layout below). Every figure in this section is a schematic run of 2026-12-25 made with `signoff sim signoff/frontend.toml BENCH --schematic --corner C --at vcmin=V -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout=""`, with the bench named in the text and V the common modes of its figures (0.5, 0.25, 0.1 and 0 for preamp_sensitivity, 0.5 and 0 for preamp_decision, 0.5 for preamp_power).
 
 A charge pump (cmp_pump) driven from CLKC makes a supply `boost` of 1.70 V at tt, 1.28 V at ss -40 C and 1.60 V at ff 85 C under continuous clocking, held by a 22.4 um by 22.4 um MIM reservoir and clamped by two pfet_01v8_lvt diodes to VDD. The preamplifier (cmp_preamp) runs from it with a tail of 24/4 in six fingers, a cascode of 24/1, and a pfet_01v8_lvt pair of 32/1 in eight fingers whose well sits on the boost, so that the pair stays in saturation at 0 V and the tail at 0.5 V. The bias (cmp_bias) is a 4/4 pfet diode on the boost whose current is sunk by an nfet_01v8 1/4 mirror referred to VDD through a res_xhigh_po_0p35 of l = 900 um, with a second resistor of l = 300 um for the cascode gate. The tail carries 319 nA at tt, 213 nA at ss and 434 nA at ff. While CLKC is low the preamplifier outputs op and om are shorted and cleared to VSS, the latch inputs gp and gm are isolated from them and held at VSS, and the latch is reset. When CLKC rises the preamplifier integrates from zero, and a delay (cmp_delay, a res_xhigh_po_0p35 of l = 32 um on the gate of a pfet_01v8_lvt 8/1.8) clocks the latch about 18 ns later. The latch has inputs of 16/0.35 in four fingers, cross pfets of the same size, nfets of 6/0.15 and the 5-bit trim banks of the first design on xp and xn. The output latch uses two NOR gates with pfet_01v8_lvt pull-ups (cmp_nor2_lvt).
 
@@ -189,6 +189,37 @@ In cmp_pump the reservoir CR is placed at the right, and the flying capacitors C
 
 The areas and wiring capacitances are the figures CELL.area_um2 and CELL.wiring_fF of `signoff run signoff/frontend.toml --only drawn` of 2026-12-25. Of the wiring, ramp carries 5.69 fF in cmp_delay, PB, ng and PC carry 5.60 fF, 5.24 fF and 3.66 fF in cmp_bias, and in cmp_pump phasea and phaseb carry 9.73 fF and 8.91 fF and nodea and nodeb 9.28 fF and 9.75 fF.
 
+### Comparator layout
+
+The whole comparator is laid out as cell comparator_preamp, and passes the DRC, LVS and extraction checks of the signoff run. layout/comparator_preamp.py reads cmp_preamp, cmp_delay, cmp_bias and cmp_pump from their own GDS files and places them as instances, so the hierarchy is kept, and draws the devices of the top level from Magic's generators (layout/comparator_preamp_devices.tcl). The trim banks and trim inverters are those of the first comparator, imported from layout/comparator.py. `make layout` writes build/gds/comparator_preamp.gds. LVS compares it with build/xschem/comparator_preamp.spice, which `make netlist` derives from the schematic's netlist by renaming its top subcircuit after the cell.
+
+The core is one column on the centre line. From the bottom it holds the trim inverters, the two trim banks, the latch band, the tail, the input pair, the switch band and the preamplifier. The latch band keeps the lanes and crossings of the first comparator and widens for the larger devices. Each cross pfet is one device of four fingers with xp on its outer and middle strips, and each cross nfet of 6/0.15 is drawn as two 3/0.15 devices under the pfet's drain strips. The output latch is drawn flat in the band, as in the first comparator. The input pair has two rows of two units of 8/0.35 in two fingers, ordered D A B D and D B A D, where A is a unit of XMINP and B one of XMINN. Each gate bus reaches as far past the centre as its partner, and the top side of the pair's tap ring is raised 0.25 um as in the preamplifier, because at 3.5 um above the upper row it coupled 9 % more VDD to gm than to gp. The switch band holds the output short, the isolation switches, the dummies, the holds and the clears, with nfets below and pfets above and the gates joined to a CLKC lane and a reset lane between them. Its right half carries op and gp and its left half om and gm, as mirror images. The reset inverter XRESET is placed at the right end of the switch band. The preamplifier is flipped, so that its pair and its OP and OM trunks face the switch band. op and om drop 11.5 um on met3 from those trunks to their lanes in the switch band, and gp and gm run 7.8 um along their lanes and 9.2 um down on met3 to the pair's gate buses.
+
+The pump is turned a quarter so that its VDD rail faces the core, and is placed at the lower left. The bias is mirrored and placed above it, with PB, PC and BOOST at the corner nearest the preamplifier. PB reaches the preamplifier on met3 beside its left edge, and PC on met4 over it. BOOST joins the ring of the pump's boosted well, the ring of the bias diode and the tail ring of the preamplifier on met2. The delay is mirrored and placed right of the preamplifier, so that clkl leaves towards the core. It runs on met4 down the right side and under the band to the latch clock inverter. VDD is carried on a met4 trunk left of the core. A substrate ring on VSS encloses every cell, and the VSS taps of the core, the switch band, the pump, the bias and the delay are tied to it in metal.
+
+| port | layer | place |
+|---|---|---|
+| INP, INN | met3 | input trunks of the preamplifier |
+| CLKC | met3 | right of the switch band, at the delay's IN |
+| TRIM[4:0] | met3 | select tracks above the trim inverters |
+| OUTP, OUTN | met3 | output lanes of the latch band |
+| VDD | met4 | trunk left of the core |
+| VSS | met1 | substrate ring |
+
+The cell measures 77.4 um by 96.5 um (7467.6 um2), and its extracted wiring capacitance is 643.8 fF (figures comparator_preamp.area_um2 and comparator_preamp.wiring_fF of `signoff run signoff/frontend.toml --only drawn` of 2026-12-25). LVS matches 202 devices and the 12 ports.
+
+| net | wiring capacitance |
+|---|---|
+| op, om | 18.55 fF, 18.34 fF |
+| gp, gm | 9.97 fF, 9.95 fF |
+| xp, xn | 28.79 fF, 28.90 fF |
+| lp, lm | 12.06 fF, 12.06 fF |
+| INP, INN | 14.69 fF, 14.81 fF |
+| OUTP, OUTN | 6.35 fF, 6.37 fF |
+| boost | 163.3 fF |
+
+Outside the core the two sides differ, as CLKC runs down the left side to the pump and the reset inverter and the delay sit on the right. Short stubs of VSS and reset on the left give gm and om the crossings that gp and op have on the right. op still carries 0.21 fF (1.1 %) more than om. It couples 0.15 fF more to reset, near the reset inverter, and 0.09 fF more to the preamplifier's tail, which cmp_preamp routes on its op side. The benches of the comparator with a preamplifier have run on the schematic only, not yet on this layout.
+
 ## Conclusion
 
-On the first design the offset_trimmed row needs a latch whose input-referred offset does not move with common mode, and the trim_range row needs a trim whose step does not scale with I/gm, such as a trim bank on the top plates. The comparator with a preamplifier meets the first need on its schematic, with a shift of 0.074 mV rms or less over 0 V to 0.5 V. Its trim bank is still on the latch's integration nodes and its half range at ss is short of three sigma. Until it is laid out and signed off, the rows are judged on the first design and stay in signoff/pending.
+On the first design the offset_trimmed row needs a latch whose input-referred offset does not move with common mode, and the trim_range row needs a trim whose step does not scale with I/gm, such as a trim bank on the top plates. The comparator with a preamplifier meets the first need on its schematic, with a shift of 0.074 mV rms or less over 0 V to 0.5 V. Its trim bank is still on the latch's integration nodes and its half range at ss is short of three sigma. It is now laid out, but until its benches run on the extracted layout and it is signed off, the rows are judged on the first design and stay in signoff/pending.
