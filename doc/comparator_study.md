@@ -87,7 +87,7 @@ A charge pump (cmp_pump) driven from CLKC makes a supply `boost` of 1.70 V at tt
 
 The offset and shift sigmas are the weights of the preamp_sensitivity bench (a delvto bisection on one device of each pair, each measured decision after one on -100 mV) times the kit's threshold mismatch of each pair, summed by benches/preamp_offset.py. One bisection step is 7.8 uV, so shifts under about 0.03 mV are at the resolution. Each preamp bench first clocks the pump for 3 us and starts every later transient from the boost it reached, because from the operating point the boost sits near 0.23 V and needs 1 us to 5 us to settle.
 
-Against the targets of the front-end description, section Comparator, the schematic meets the shift (0.074 mV rms at most, against a design target of 0.14 mV), the untrimmed offset (3.6 mV rms at most), the decision time, the trim step (0.94 mV at most) and the 1.8 V rule. It misses three. The power is 4.39 uW at tt, within the 4.5 uW that the description allows where shift or noise need it but above the 3 uW budget, and the trim banks take about 1 uW of it. The trim half range at ss is 10.1 mV against three sigma of 10.8 mV, so trim_range would miss there, as the bank still scales with corner. The shift in a running conversion has terms that the common-mode benches do not hold: at ff the trim step is 4 % larger at 0 V than at 0.5 V, which moves the trimmed threshold of a sample one sigma from the middle code by about 0.14 mV, and the preamplifier gain moves over a conversion by 3.6 % at tt and 8.2 % at ss as the boost droops while the pump idles for five periods. Noise and the loads on the inputs are given in the next section.
+Against the targets of the front-end description, section Comparator, the schematic meets the shift (0.074 mV rms at most, against a design target of 0.14 mV), the untrimmed offset (3.6 mV rms at most), the decision time, the trim step (0.94 mV at most) and the 1.8 V rule. It misses three. The power is 4.39 uW at tt, within the 4.5 uW that the description allows where shift or noise need it but above the 3 uW budget, and the trim banks take about 1 uW of it. The trim half range at ss is 10.1 mV against three sigma of 10.8 mV, so trim_range would miss there, as the bank still scales with corner. The shift in a running conversion has terms that the common-mode benches do not hold: at ff the trim step is 4 % larger at 0 V than at 0.5 V, which moves the trimmed threshold of a sample one sigma from the middle code by about 0.14 mV, and the preamplifier gain moves over a conversion as the boost droops while the pump idles for five periods. The section Running conversion measures the shift that follows. Noise and the loads on the inputs are given in the section Noise and loads.
 
 ### Noise and loads
 
@@ -114,6 +114,32 @@ The load benches follow those of the first design (comparator datasheet, section
 The input capacitance stays within the comparator's 70 fF share at every corner (67.9 fF at ss and 1.0 V), and the .ac and step methods agree within 0.3 %. The differential kickback stays below 0.04 fC, against up to 0.29 fC for the first design, and the common kickback is under 0.1 fC except at ff and 0 V. There a decided comparator also shows 68 fF at 0 V in a running clock against about 45 fF elsewhere, probably because the preamplifier outputs integrate on until CLKC falls and the pair leaves saturation; this was not checked on waveforms. The charge of the evaluation and of the reset does not cancel over a period (0.38 fC net at tt), and at ff 85 C only about 0.6 uA of the 2.27 uA static current is bias and tail, the rest being leakage that was not traced. The VDD power of preamp_comparator_power agrees with preamp_power within 1.6 %. The isolation switches are not in the noise bench; their part is estimated at about 0.07 mV, which would add about 2 % to vn.
 
 Every figure of this section is a schematic run of 2026-12-25, `signoff sim signoff/frontend.toml BENCH --schematic --corner C -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout="" -D trim_settle_node=xdut.boost` with the bench and common modes named above (preamp_input_capacitance, preamp_kickback and preamp_comparator_power need no --at). One preamp_noise run takes about 200 s of one core, and preamp_noise_counts 20 minutes.
+
+### Running conversion
+
+The preamp_conversion testbench measures the trip point inside a conversion. It drives the comparator with the residue of a conversion of +1/3 V, which halves and changes sign at every step (333.3 mV, -166.7 mV, 83.3 mV and so on), and with the common mode of the top plates, 0.5 V at the first decision, 0.25 V at the second, 0.125 V at the third and 0.1 V from the fourth. CLKC is clocked as in preamp_power, with 11 decisions from the start of period 4 followed by five idle periods, and each residue step comes 45.5 ns after the rising edge of its decision (the front-end description, section Timing). The pump is first clocked for five conversions. Every later transient starts from the boost and the two flying nodes of the pump at the start of a conversion of that run, and one conversion is simulated before the measured one. The trip point is bisected to 7.8 uV at decisions 1, 3, 6 and 11 of the second conversion, and each of them follows a decision on its own residue.
+
+The sample carries +3 mV of delvto on the INP input pfet, about one sigma of the untrimmed offset. It is searched at code 16, at a code four steps away and at the code that nulls decision 1. At the trimmed code the testbench also searches the static trip point at 0.5 V, 0.25 V, 0.125 V and 0.1 V from the same start, on the second clocked decision after one on -100 mV. The preamplifier gain is the differential output at the latch clock for 1 mV either side of each trip point at code 16. The runs were made on 2026-12-25 with
+
+```
+signoff sim signoff/frontend.toml preamp_conversion --schematic --corner C -j 1 -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout="" -D trim_settle_node=xdut.boost
+```
+
+| figure | tt | ss -40 C | ff 85 C |
+|---|---|---|---|
+| trim code, and trim effect at decision 1 | 19, -2.44 mV | 19, -2.13 mV | 19, -2.70 mV |
+| trimmed trip point at decision 1 | -0.026 mV | 0.339 mV | -0.415 mV |
+| untrimmed shift at decisions 3, 6 and 11 | 0.016, 0.000, 0.023 mV | 0.047, 0.023, 0.047 mV | 0.008, 0.070, 0.023 mV |
+| trimmed shift at decisions 3, 6 and 11 | 0.100, 0.143, 0.164 mV | 0.236, 0.248, 0.248 mV | -0.045, 0.090, 0.074 mV |
+| static shift at the trimmed code, 0.25 V, 0.125 V and 0.1 V | 0.016, 0.016, 0.016 mV | 0.180, 0.188, 0.188 mV | -0.008, -0.039, -0.055 mV |
+| trimmed shift beyond the static one at decisions 3, 6 and 11 | 0.084, 0.127, 0.148 mV | 0.049, 0.061, 0.061 mV | -0.006, 0.145, 0.129 mV |
+| preamplifier gain at decision 1, and its change at decisions 3, 6 and 11 | 2.82, +2.0, +4.1, +4.2 % | 1.88, +8.7, +10.3, +9.3 % | 3.09, +0.8, +3.1, +4.2 % |
+| boost at decisions 1, 3, 6 and 11 | 1.597, 1.596, 1.635, 1.676 V | 1.224, 1.214, 1.230, 1.248 V | 1.382, 1.397, 1.457, 1.527 V |
+| CPU time of the run | 15.8 min | 11.0 min | 14.2 min |
+
+Shifts are against decision 1. The earlier decisions add little. At code 16 the threshold moves by 0.070 mV at most, which bounds the memory of earlier decisions and the common-mode terms of the input pair. The trimmed threshold moves further, because the trim bank is on the latch's integration nodes behind the preamplifier, so its effect at the input is divided by the gain at the latch clock. That gain is lowest at the first decisions. At tt the boost is lowest there, after the idle periods and the sampling, and the gain rises by 4 % as the decisions pump the boost up by 79 mV. At ss the tail has little headroom at 0.5 V with a boost of 1.22 V, so the gain also rises by 8.7 % as the common mode falls, and most of the shift is already in the static search at that boost. At ff the gain rises by 4.2 % as well, but the trim step grows as the common mode falls (the static shift is -0.055 mV at 0.1 V), and the two terms cancel in part. The shift sigmas of the table above (to 0.25 V and 0.1 V, 0.013 and 0.014 mV at tt, 0.033 and 0.035 mV at ss) are taken at code 16 with the boost of continuous clocking, so they hold neither term.
+
+The term is proportional to the trim effect. The largest trimmed shift is 6.7 % of the trim effect at tt, 11.7 % at ss and 3.3 % at ff, so over samples it comes to about 0.21 mV rms at tt, 0.42 mV rms at ss and 0.10 mV rms at ff, against the 0.14 mV rms design target and the 0.45 mV of the cm_shift row. A sample at three sigma would move by 0.6 mV at tt and 1.3 mV at ss. At ss this alone exceeds the 1 mV of offset_trimmed, and at tt it reaches that limit once half a step is added. At tt and ss the preamplifier output at the latch clock predicts 55 % to 90 % of the difference between the trimmed and untrimmed shifts. A trim bank on the top plates, ahead of the preamplifier, does not depend on this gain. The figures come from one sample on the schematic. The front end makes 10 decisions a conversion and leaves CLKC low for six periods, one more than here, so its boost falls further before the first decision.
 
 ### Attempts
 
@@ -222,4 +248,4 @@ Outside the core the two sides differ, as CLKC runs down the left side to the pu
 
 ## Conclusion
 
-On the first design the offset_trimmed row needs a latch whose input-referred offset does not move with common mode, and the trim_range row needs a trim whose step does not scale with I/gm, such as a trim bank on the top plates. The comparator with a preamplifier meets the first need on its schematic, with a shift of 0.074 mV rms or less over 0 V to 0.5 V. Its trim bank is still on the latch's integration nodes and its half range at ss is short of three sigma. It is now laid out, but until its benches run on the extracted layout and it is signed off, the rows are judged on the first design and stay in signoff/pending.
+On the first design the offset_trimmed row needs a latch whose input-referred offset does not move with common mode, and the trim_range row needs a trim whose step does not scale with I/gm, such as a trim bank on the top plates. The comparator with a preamplifier meets the first need on its schematic, with a shift of 0.074 mV rms or less over 0 V to 0.5 V. In a running conversion, however, its trimmed threshold follows the preamplifier gain, by about 0.21 mV rms at tt, 0.42 mV rms at ss and 0.10 mV rms at ff, for as long as the trim bank sits behind the preamplifier. Its trim bank is still on the latch's integration nodes and its half range at ss is short of three sigma. It is now laid out, but until its benches run on the extracted layout and it is signed off, the rows are judged on the first design and stay in signoff/pending.
