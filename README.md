@@ -9,7 +9,7 @@ The front-end description (doc/frontend.md) gives the front end as it is to be b
 | cell | state |
 |---|---|
 | comparator | drawn as a Strong-Arm latch with a 5-bit trim bank; DRC, LVS, extraction and the noise and decision rows pass at the three corners; offset_trimmed and trim_range miss at every corner, because the offset moves with the input common mode (comparator datasheet, section Trim) |
-| cmp_preamp, cmp_bias, cmp_pump, cmp_delay | cells of the comparator with a preamplifier, which is drawn on the schematic (xschem/preamp/) and meets the common-mode shift there; these four are laid out and pass DRC, LVS and extraction, the whole comparator is not laid out yet, and the rows are still judged on the first design (comparator design study, section Comparator with a preamplifier) |
+| comparator_preamp, with cmp_preamp, cmp_bias, cmp_pump, cmp_delay | the comparator with a preamplifier, generated on the schematic (xschem/preamp/) and laid out whole from its four laid-out cells; every one passes DRC, LVS and extraction; it meets the common-mode shift on the schematic, and the rows are still judged on the first design (comparator design study, section Comparator with a preamplifier) |
 | dac_array, dac_drivers, sample_switch, connect_switch, frontend | not drawn |
 
 Nothing is signed off yet: `signoff run signoff/frontend.toml` ends in SIGNOFF OPEN, and every row that is not met, every cell and planted fault that is not built, stands with its reason in signoff/pending, which .ci/run prints.
@@ -71,6 +71,8 @@ On a fresh clone with an empty HOME, pinned to 2 cores (2026-12-25), `make` took
 The comparator with a preamplifier is simulated on its schematic by passing it in place of the first design:
 
     signoff sim signoff/frontend.toml BENCH --schematic --corner tt -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout="" -D trim_settle_node=xdut.boost
+
+Without --schematic and with `-D comparator_layout=build/gds/preamp/comparator.gds`, a copy of comparator_preamp whose top cell is named comparator, the bench runs on its extracted layout.
 
 ## Layout of the repository
 
