@@ -32,7 +32,7 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - A trim step on the integration nodes scales with I/gm of the input pair. It is 2.4 to 2.8 times larger at ff 85 C than at ss -40 C and 14 to 25 % larger at 0.1 V than at 0.5 V common mode. With a 1.6 mV step at ff the half range at ss is 9 mV, short of the 15 mV that three sigma of 5 mV needs.
      - serious
      - The untrimmed offset is held to about 3 mV rms with a pair of about 16 times the area of a 4 um by 0.35 um device. The step is at most 2 mV at ff and low common mode, and the trimmed offset is measured at 0.5 V and 0.1 V common mode. A trim bank on the top plates is the fallback (section Comparator).
-     - Covered by the offset_trimmed and trim_range rows (bench trim, 40 samples at each corner), which both miss on the drawn comparator: the untrimmed offset is 3.3 to 4.9 mV rms, about half of it from the latch pfets, and the 3-sigma coverage is 1.29 to 2.22 of the half range (comparator datasheet, section Trim). Both rows stay in pending. The planted faults of a 20 % wider input pfet and a halved trim capacitor are written as patches and were run on patched copies (comparator design study, section Planted faults); their fault entries wait until the rows pass on the clean comparator. On the schematic of the comparator with a preamplifier the bank steps by 0.65 mV to 0.94 mV and its half range at ss -40 C is 10.1 mV against three sigma of 10.8 mV (preamp_decision and preamp_sensitivity benches, comparator design study, section Comparator with a preamplifier), so trim_range is expected to stay open until the top-plate bank is built.
+     - Covered by the offset_trimmed and trim_range rows (bench trim, 40 samples at each corner), which both miss on the drawn comparator: the untrimmed offset is 3.3 to 4.9 mV rms, about half of it from the latch pfets, and the 3-sigma coverage is 1.29 to 2.22 of the half range (comparator datasheet, section Trim). Both rows stay in pending. The planted faults of a 20 % wider input pfet and a halved trim capacitor are written as patches and were run on patched copies (comparator design study, section Planted faults); their fault entries wait until the rows pass on the clean comparator. On the schematic of the comparator with a preamplifier the bank steps by 0.65 mV to 0.94 mV and its half range at ss -40 C is 10.1 mV against three sigma of 10.8 mV (preamp_decision and preamp_sensitivity benches, comparator design study, section Comparator with a preamplifier), so trim_range is expected to stay open until the top-plate bank is built. Over 40 samples on that schematic trim_range is met at tt (coverage 0.77) and ff (0.63) and missed at ss (1.42), where one sample's untrimmed offset of -18.5 mV lies beyond the range (comparator design study, section Trim over 40 samples).
    * - 4
      - A bisection that stops at the flip leaves up to a full step of residual offset. At a 1.6 mV step 38 % of the samples end above 1 mV, and single decisions under 0.5 mV rms of trnoise leave up to 3.5 mV.
      - serious
@@ -77,7 +77,7 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - A trimmed offset that moves with common mode turns into DNL that no row sees. A 2-sigma sample trimmed to +0.7 mV at 0.5 V and -0.7 mV at 0.1 V passes offset_trimmed. The mid-scale transition, decided at 0.5 V, and its neighbours, decided near 0 V, then differ by 1.4 mV, which is 0.7 LSB of DNL. The comparator as now drawn shows the effect (table below).
      - serious
      - DNL is evaluated over all codes with the trimmed threshold of each mismatch sample against common mode, and held to 0.5 LSB. If that misses, the trim moves to the bank on the top plates that section Comparator names as the alternative.
-     - Still open and listed. The offset_trimmed row now measures every sample at both common modes and misses: the residual at 0.1 V spreads 3.6 mV to 10.9 mV rms, far more than the trim strength alone explains, because the threshold mismatch of the latch pfets weighs 2 to 4 times more at 0.1 V than at 0.5 V (comparator datasheet, section Trim). The dnl_trimmed_samples row is not built. The trim bench now measures the residual at 0.5 V, 0.25 V, 0.1 V and 0 V after a decision on 100 mV of the other sign, and the own row cm_shift judges the largest shift against 0.5 V; it misses on the first design (pending). On the schematic of the comparator with a preamplifier the shift sigma is 0.074 mV rms or less (preamp_sensitivity bench).
+     - Still open and listed. The offset_trimmed row now measures every sample at both common modes and misses: the residual at 0.1 V spreads 3.6 mV to 10.9 mV rms, far more than the trim strength alone explains, because the threshold mismatch of the latch pfets weighs 2 to 4 times more at 0.1 V than at 0.5 V (comparator datasheet, section Trim). The dnl_trimmed_samples row is not built. The trim bench now measures the residual at 0.5 V, 0.25 V, 0.1 V and 0 V after a decision on 100 mV of the other sign, and the own row cm_shift judges the largest shift against 0.5 V; it misses on the first design (pending). On the schematic of the comparator with a preamplifier the shift sigma is 0.074 mV rms or less (preamp_sensitivity bench), and over 40 samples of the trim bench the largest shift is 0.10 mV at tt and 0.275 mV at ff, with one sample at ss that jumps by 12.85 mV. Inside a running conversion its trimmed threshold follows the preamplifier gain, by a further 0.21 mV rms at tt and 0.42 mV rms at ss (preamp_conversion bench, one sample), which the static trim bench does not see (comparator design study, sections Running conversion and Trim over 40 samples).
    * - 13
      - INL, DNL and SNDR leave out the sampling step. Input gate capacitance of the comparator that varies with voltage bends the transfer curve, and 50 fF more at the rails than at mid-rail gives about 1.3 LSB of INL after the endpoint fit. The inl row, built from weights and thresholds, cannot see it, and the carry row sees about 0.8 LSB and passes.
      - serious
@@ -127,7 +127,7 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - At a shift of 0.21 mV rms, the chance that all 40 samples stay within the 0.45 mV of cm_shift is 27 %.
      - minor
      - The comparator is designed for a shift of about 0.14 mV rms (section Comparator).
-     - Covered by the own row cm_shift (bench trim, 40 samples at each corner), which misses on the first design, as the drawn comparator shifts by 5.1 mV rms between 0.5 V and 0.1 V at tt. The comparator with a preamplifier is designed for 0.074 mV rms or less on its schematic (comparator design study, section Comparator with a preamplifier).
+     - Covered by the own row cm_shift (bench trim, 40 samples at each corner), which misses on the first design, as the drawn comparator shifts by 5.1 mV rms between 0.5 V and 0.1 V at tt. The comparator with a preamplifier is designed for 0.074 mV rms or less on its schematic, and its 40 samples stay within 0.45 mV at tt and ff, with one sample out at ss (comparator design study, section Trim over 40 samples).
    * - 23
      - Vertical-plate metal capacitors move by +30 % and -29 % over the capacitance corners, while the MIM moves by +21.6 % and -18.7 %. A trim bank built from them changes its step by 7 % against the array (1.18 mV at ss against 1.1 mV).
      - minor

@@ -141,6 +141,40 @@ Shifts are against decision 1. The earlier decisions add little. At code 16 the 
 
 The term is proportional to the trim effect. The largest trimmed shift is 6.7 % of the trim effect at tt, 11.7 % at ss and 3.3 % at ff, so over samples it comes to about 0.21 mV rms at tt, 0.42 mV rms at ss and 0.10 mV rms at ff, against the 0.14 mV rms design target and the 0.45 mV of the cm_shift row. A sample at three sigma would move by 0.6 mV at tt and 1.3 mV at ss. At ss this alone exceeds the 1 mV of offset_trimmed, and at tt it reaches that limit once half a step is added. At tt and ss the preamplifier output at the latch clock predicts 55 % to 90 % of the difference between the trimmed and untrimmed shifts. A trim bank on the top plates, ahead of the preamplifier, does not depend on this gain. The figures come from one sample on the schematic. The front end makes 10 decisions a conversion and leaves CLKC low for six periods, one more than here, so its boost falls further before the first decision.
 
+### Trim over 40 samples
+
+`belcap trim` ran on 40 mismatch samples at each corner on the schematic (`signoff sim signoff/frontend.toml trim --schematic --corner C --samples 40 -j 1 -D comparator_schematic=build/xschem/preamp/comparator.spice -D comparator_layout="" -D trim_settle_node=xdut.boost`, 2026-12-25, seeds 1 to 40 as for the first design). Every comparison follows a decision on 100 mV of the other sign, and the pump is settled by clocking first.
+
+| figure | tt | ss -40 C | ff 85 C |
+|---|---|---|---|
+| largest trimmed offset (offset_trimmed, at most 1 mV) | 0.45 mV | 12.50 mV, 2 samples above 1 mV | 0.45 mV |
+| 3-sigma coverage (trim_range, within -1 to 1) | -0.77, 0.56 | -1.42, 1.08 | -0.63, 0.45 |
+| largest shift against 0.5 V (cm_shift, at most 0.45 mV) | 0.10 mV | 12.85 mV, 1 sample above 0.45 mV | 0.275 mV |
+| untrimmed offset sigma | 2.71 mV | 4.29 mV | 2.50 mV |
+| half range | 9.9 to 15.4 mV | 8.3 to 14.6 mV | 11.7 to 16.8 mV |
+| step | 0.64 to 0.99 mV | 0.54 to 0.94 mV | 0.76 to 1.08 mV |
+| settled boost | 1.66 to 1.73 V | 1.19 to 1.41 V | 1.57 to 1.62 V |
+
+At tt and ff all three rows are met on the schematic, and the largest residual is half a step. At ss two samples fail. Sample 7 has an untrimmed offset of -18.5 mV (-3.7 mV at tt and -3.0 mV at ff with the same seed), beyond the half range of 9.9 mV, and keeps code 0 with 8.4 mV. Sample 2 settles at code 22 with 0.35 mV at 0.5 V, but its threshold lies 12.5 mV lower at 0.25 V, 0.1 V and 0 V, and the step about its flip is 13.6 mV. Both point at a preamplifier that runs out of headroom at ss -40 C on a low boost (1.26 V and 1.33 V settled), where a small mismatch moves the tail or the pair out of saturation. This was not traced further. The 38 other samples at ss are within 0.45 mV.
+
+A sample took about 104 s of one core on an idle machine and 2 to 3.5 minutes of wall time with eight runs on the machine. The 120 samples of the rows would take about 210 CPU minutes on the schematic, against 110 for the first design and a share of 16 (the front-end description, section Budgets), so the rows can't move to this design in CI until its trim bench is made faster.
+
+These figures are static, at the boost of continuous clocking. The section Running conversion above shows that in a conversion the trimmed threshold moves by a further 0.21 mV rms at tt and 0.42 mV rms at ss.
+
+### First runs on the extracted layout
+
+The layout of the section Comparator layout runs in place of the first design with `-D comparator_layout=build/gds/preamp/comparator.gds`, a copy of comparator_preamp whose top cell is named comparator. The first runs on its extracted netlist, of 2026-12-25, give these figures (preamp_decision `--at vcmin=0.5,0`, and trim with `--samples 2`):
+
+| figure | tt | ss -40 C | ff 85 C |
+|---|---|---|---|
+| decision at 0.88 mV after 100 mV of the other sign, 0.5 V and 0 V | 26.6 ns | 32.5 ns | 23.6 ns |
+| latch clock after CLKC | 21.6 ns | 22.0 ns | 19.8 ns |
+| trim step at 0.5 V and 0 V | 1.12, 1.09 mV | 1.01, 0.97 mV | 1.29, 1.22 mV |
+| trim half range at 0.5 V | 17.4 mV | 15.7 mV | 20.1 mV |
+| trim, samples 1 and 2: trimmed offset, shift | 0.52, 0.075 mV; 0.075, 0.10 mV | 0.05 mV, 0.125 mV; no trip point below 49.6 mV | not run |
+
+The decision stays within 40 ns at every corner. The extracted wiring of op and om (about 30 fF each, from the preamplifier's output trunks and the lanes to the switch band) doubles the preamplifier's output capacitance, from 26.8 fF to 56.4 fF at tt as read by preamp_noise, and roughly halves the gain at the latch clock, to 1.3 at tt and 0.75 at ss. The trim step at the input grows with it and passes 1.1 mV at ff. On sample 2 at ss the extracted comparator never decided positive at code 16 up to 49.6 mV, the same sample whose threshold jumps on the schematic. preamp_noise can't run on the extracted netlist as written, because its replica reads the gm of a device by name, which extraction renumbers. The ff trim samples were not run.
+
 ### Attempts
 
 The design was reached in two series of attempts from the j4 candidate of the schematic studies (pump, cascoded tail, pair of 32/1 with its well on the boost, output short, clear, isolation and dummies, a latch-clock delay on a pfet_01v8 capacitor, latch cross pfets of 32/0.35 in eight fingers). The attempt netlists are not kept in the project. Only the last attempt of the second series is the drawn schematic.
@@ -248,4 +282,4 @@ Outside the core the two sides differ, as CLKC runs down the left side to the pu
 
 ## Conclusion
 
-On the first design the offset_trimmed row needs a latch whose input-referred offset does not move with common mode, and the trim_range row needs a trim whose step does not scale with I/gm, such as a trim bank on the top plates. The comparator with a preamplifier meets the first need on its schematic, with a shift of 0.074 mV rms or less over 0 V to 0.5 V. In a running conversion, however, its trimmed threshold follows the preamplifier gain, by about 0.21 mV rms at tt, 0.42 mV rms at ss and 0.10 mV rms at ff, for as long as the trim bank sits behind the preamplifier. Its trim bank is still on the latch's integration nodes and its half range at ss is short of three sigma. It is now laid out, but until its benches run on the extracted layout and it is signed off, the rows are judged on the first design and stay in signoff/pending.
+On the first design the offset_trimmed row needs a latch whose input-referred offset does not move with common mode, and the trim_range row needs a trim whose step does not scale with I/gm, such as a trim bank on the top plates. The comparator with a preamplifier meets the first need on its schematic, with a shift of 0.074 mV rms or less over 0 V to 0.5 V. In a running conversion, however, its trimmed threshold follows the preamplifier gain, by about 0.21 mV rms at tt, 0.42 mV rms at ss and 0.10 mV rms at ff, for as long as the trim bank sits behind the preamplifier. Its trim bank is still on the latch's integration nodes and its half range at ss is short of three sigma. On 40 samples of the schematic it meets offset_trimmed, trim_range and cm_shift at tt and ff, and fails them at ss on two samples whose preamplifier runs out of headroom on a low boost. It is laid out and its extracted decision is within 40 ns at every corner, but the wiring of its outputs halves the preamplifier gain. Until that is repaired, its noise is measured after extraction and its trim bench fits the CI budget, the rows are judged on the first design and stay in signoff/pending.
