@@ -46,23 +46,17 @@ layout: $(CELLS:%=build/gds/%.gds) build/gds/comparator_preamp.gds build/gds/pre
 
 # Magic exits 0 even where a generator or a GDS write fails, so its folder is emptied first and the placement
 # script stops on any device cell that is missing
-build/gds/comparator.gds: layout/comparator_devices.tcl layout/comparator.py layout/cells.py | check-env
+build/gds/%.gds: layout/%_devices.tcl layout/%.py layout/devices.tcl layout/cells.py | check-env
 	$(call NEED_TOOLS,magic)
 	$(NEED_KLAYOUT)
-	@rm -rf build/layout/comparator
-	@mkdir -p build/layout/comparator build/gds
-	$(MAGIC) layout/comparator_devices.tcl </dev/null
-	$(PYTHON_EXE) layout/comparator.py build/layout/comparator $@
+	@rm -rf build/layout/$*
+	@mkdir -p build/layout/$* build/gds
+	$(MAGIC) layout/$*_devices.tcl </dev/null
+	$(PYTHON_EXE) layout/$*.py build/layout/$* $@
 
 # the sub-cells are read from their own GDS files, so they are built first
-build/gds/comparator_preamp.gds: layout/comparator_preamp_devices.tcl layout/comparator_preamp.py layout/comparator.py layout/cells.py \
-  build/gds/cmp_preamp.gds build/gds/cmp_delay.gds build/gds/cmp_bias.gds build/gds/cmp_pump.gds | check-env
-	$(call NEED_TOOLS,magic)
-	$(NEED_KLAYOUT)
-	@rm -rf build/layout/comparator_preamp
-	@mkdir -p build/layout/comparator_preamp build/gds
-	$(MAGIC) layout/comparator_preamp_devices.tcl </dev/null
-	$(PYTHON_EXE) layout/comparator_preamp.py build/layout/comparator_preamp $@
+build/gds/comparator_preamp.gds: layout/comparator.py build/gds/cmp_preamp.gds build/gds/cmp_delay.gds build/gds/cmp_bias.gds \
+  build/gds/cmp_pump.gds
 
 # the same layout with its top cell named comparator, which takes the place of the first design in a signoff run
 # or bench with -D comparator_layout=build/gds/preamp/comparator.gds
@@ -71,38 +65,6 @@ build/gds/preamp/comparator.gds: build/gds/comparator_preamp.gds
 	$(PYTHON_EXE) -c "import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); \
 	  layout.cell('comparator') and sys.exit('a sub-cell is already named comparator'); \
 	  layout.top_cell().name = 'comparator'; layout.write(sys.argv[2])" $< $@
-
-build/gds/cmp_preamp.gds: layout/cmp_preamp_devices.tcl layout/cmp_preamp.py layout/cells.py | check-env
-	$(call NEED_TOOLS,magic)
-	$(NEED_KLAYOUT)
-	@rm -rf build/layout/cmp_preamp
-	@mkdir -p build/layout/cmp_preamp build/gds
-	$(MAGIC) layout/cmp_preamp_devices.tcl </dev/null
-	$(PYTHON_EXE) layout/cmp_preamp.py build/layout/cmp_preamp $@
-
-build/gds/cmp_delay.gds: layout/cmp_delay_devices.tcl layout/cmp_delay.py layout/cells.py | check-env
-	$(call NEED_TOOLS,magic)
-	$(NEED_KLAYOUT)
-	@rm -rf build/layout/cmp_delay
-	@mkdir -p build/layout/cmp_delay build/gds
-	$(MAGIC) layout/cmp_delay_devices.tcl </dev/null
-	$(PYTHON_EXE) layout/cmp_delay.py build/layout/cmp_delay $@
-
-build/gds/cmp_bias.gds: layout/cmp_bias_devices.tcl layout/cmp_bias.py layout/cells.py | check-env
-	$(call NEED_TOOLS,magic)
-	$(NEED_KLAYOUT)
-	@rm -rf build/layout/cmp_bias
-	@mkdir -p build/layout/cmp_bias build/gds
-	$(MAGIC) layout/cmp_bias_devices.tcl </dev/null
-	$(PYTHON_EXE) layout/cmp_bias.py build/layout/cmp_bias $@
-
-build/gds/cmp_pump.gds: layout/cmp_pump_devices.tcl layout/cmp_pump.py layout/cells.py | check-env
-	$(call NEED_TOOLS,magic)
-	$(NEED_KLAYOUT)
-	@rm -rf build/layout/cmp_pump
-	@mkdir -p build/layout/cmp_pump build/gds
-	$(MAGIC) layout/cmp_pump_devices.tcl </dev/null
-	$(PYTHON_EXE) layout/cmp_pump.py build/layout/cmp_pump $@
 
 study: $(STUDY)/size.txt $(STUDY)/energy.txt $(STUDY)/energy_spice.txt $(STUDY)/mismatch.txt
 

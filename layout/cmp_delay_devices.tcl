@@ -1,21 +1,6 @@
 set out build/layout/cmp_delay
 
-# load alone would read a stray NAME.mag from the working folder, or complain that there is none
-proc new_cell {name} {
-    cellname create $name
-    load $name
-}
-
-proc device {name type args} {
-    global out
-    new_cell $name
-    magic::gencell sky130::$type ${name}_0 {*}$args
-    gds write $out/$name.gds
-}
-
-# the first gencell of a session needs a box in an edit cell
-new_cell cmp_delay_scratch
-box 0 0 0 0
+source layout/devices.tcl
 
 # four segments of 8 um, joined in series in the placement script
 device delay_resistor sky130_fd_pr__res_xhigh_po_0p35 l 8 nx 4 snake 0 guard 1
