@@ -1,4 +1,6 @@
 from contextlib import contextmanager
+import argparse
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -214,3 +216,16 @@ class Canvas:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
 
+
+def run(draw, description):
+    """Command line of a placement script: the folder of its device GDS files and the GDS file to write."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("devices", help="folder of the device GDS files that the cell's Magic script writes")
+    parser.add_argument("out", help="GDS file to write, in the folder that holds the GDS files of any sub-cells")
+    arguments = parser.parse_args()
+    if not Path(arguments.devices).is_dir():
+        parser.error(f"device folder {arguments.devices} does not exist")
+    try:
+        draw(arguments.devices, arguments.out)
+    except FileNotFoundError as error:
+        sys.exit(f"{parser.prog}: error: {error}")

@@ -1,8 +1,4 @@
-import argparse
-import sys
-from pathlib import Path
-
-from cells import Canvas
+from cells import Canvas, run
 
 # RC takes segments 0 to 7 from PB to PC and RR segments 8 to 31 from ng to VDD. A segment is joined to the next
 # at the bottom after an even index and at the top after an odd one, so every end is a top head.
@@ -108,18 +104,5 @@ def draw(devices, out):
     canvas.write(out)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Place and wire the preamplifier bias from Magic's device cells.")
-    parser.add_argument("devices", help="folder of the device GDS files that layout/cmp_bias_devices.tcl writes")
-    parser.add_argument("out", help="GDS file to write")
-    arguments = parser.parse_args()
-    if not Path(arguments.devices).is_dir():
-        parser.error(f"device folder {arguments.devices} does not exist")
-    try:
-        draw(arguments.devices, arguments.out)
-    except FileNotFoundError as error:
-        sys.exit(f"{parser.prog}: error: {error}")
-
-
 if __name__ == "__main__":
-    main()
+    run(draw, "Place and wire the preamplifier bias from Magic's device cells.")

@@ -1,8 +1,4 @@
-import argparse
-import sys
-from pathlib import Path
-
-from cells import Canvas
+from cells import Canvas, run
 
 # clock inverters XI1 to XI3, pfets on the VDD rail below and nfets flipped under the VSS rail
 INVERTERS = (3.0, 4.6, 6.2)
@@ -241,18 +237,5 @@ def draw(devices, out):
     canvas.write(out)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Place and wire the charge pump from Magic's device cells.")
-    parser.add_argument("devices", help="folder of the device GDS files that layout/cmp_pump_devices.tcl writes")
-    parser.add_argument("out", help="GDS file to write")
-    arguments = parser.parse_args()
-    if not Path(arguments.devices).is_dir():
-        parser.error(f"device folder {arguments.devices} does not exist")
-    try:
-        draw(arguments.devices, arguments.out)
-    except FileNotFoundError as error:
-        sys.exit(f"{parser.prog}: error: {error}")
-
-
 if __name__ == "__main__":
-    main()
+    run(draw, "Place and wire the charge pump from Magic's device cells.")

@@ -1,8 +1,4 @@
-import argparse
-import sys
-from pathlib import Path
-
-from cells import Canvas
+from cells import Canvas, run
 
 # trim bank: units in columns 1 to 9 and rows 1 to 4, dummies in row 0 and columns 0 and 10
 BITS = 5
@@ -172,29 +168,62 @@ def riser(canvas, x, y1, y2):
     stack(canvas, x, y2)
 
 
-def band_half(canvas):
-    """Resets, latch pair and output NOR of one side, left of the clock; returns where its wires end."""
-    own, other = LATCH_Y
-    out, back = OUT_Y
-    ends = {}
+def resets(canvas, integration_x, latch_x, vss):
+    """Resets of the integration node and the latch node of one side; returns the end of the xp row and of the
+    clock gate."""
+    own = LATCH_Y[0]
 
     # reset of the integration node
-    reset = nfet(canvas, "small_nfet", RESET_X)
-    to_rail(canvas, reset.right, BAND_VSS)
-    gate_via(canvas, reset, RESET_X + 0.45)
-    stack(canvas, RESET_X + 0.45, GATE_Y)
+    reset = nfet(canvas, "small_nfet", integration_x)
+    to_rail(canvas, reset.right, vss)
+    gate_via(canvas, reset, integration_x + 0.45)
+    stack(canvas, integration_x + 0.45, GATE_Y)
     strip_via(canvas, reset.left)
     riser(canvas, reset.left.x, reset.left.y, XP_Y)
     xp_end = reset.left.x
 
     # reset of the latch node
-    reset = nfet(canvas, "small_nfet", RESET_L)
-    to_rail(canvas, reset.right, BAND_VSS)
-    gate_via(canvas, reset, RESET_L + 0.45)
-    stack(canvas, RESET_L + 0.45, GATE_Y)
+    reset = nfet(canvas, "small_nfet", latch_x)
+    to_rail(canvas, reset.right, vss)
+    gate_via(canvas, reset, latch_x + 0.45)
+    stack(canvas, latch_x + 0.45, GATE_Y)
     strip_via(canvas, reset.left)
     riser(canvas, reset.left.x, reset.left.y, own)
-    ends["clock"] = RESET_L + 0.45
+    return xp_end, latch_x + 0.45
+
+
+def output_nor(canvas, nfet_name, first_x, second_x, vss, vdd):
+    """Output NOR of one side; returns where its output and its two gates end."""
+    own = LATCH_Y[0]
+    out, back = OUT_Y
+    pfet_a, nfet_a = pfet(canvas, "nor_pfet", first_x), nfet(canvas, nfet_name, first_x)
+    pfet_b, nfet_b = pfet(canvas, "nor_pfet", second_x), nfet(canvas, nfet_name, second_x)
+    gate_join(canvas, pfet_a, nfet_a)
+    gate_join(canvas, pfet_b, nfet_b)
+    to_rail(canvas, pfet_a.right, vdd)
+    canvas.rect("met1", pfet_b.right.left, pfet_b.right.top, pfet_a.left.right, pfet_b.right.top + 0.23)
+    to_rail(canvas, nfet_a.left, vss)
+    to_rail(canvas, nfet_b.right, vss)
+    strip_via(canvas, pfet_b.left)
+    strip_via(canvas, nfet_b.left)
+    riser(canvas, pfet_b.left.x, pfet_b.left.y, out)
+    drain = nfet_a.right
+    canvas.rect("met1", drain.left, min(drain.bottom, out - 0.16), drain.right, drain.top)
+    canvas.via("met1", "met3", drain.x, out)
+    canvas.hline("met3", pfet_b.left.x, drain.x, out)
+    gate_via(canvas, nfet_a, first_x - 0.45)
+    riser(canvas, first_x - 0.45, GATE_Y, own)
+    gate_via(canvas, nfet_b, second_x + 0.45)
+    riser(canvas, second_x + 0.45, GATE_Y, back)
+    return {"out": pfet_b.left.x, "first": first_x - 0.45, "second": second_x + 0.45}
+
+
+def band_half(canvas):
+    """Resets, latch pair and output NOR of one side, left of the clock; returns where its wires end."""
+    own, other = LATCH_Y
+    ends = {}
+
+    xp_end, ends["clock"] = resets(canvas, RESET_X, RESET_L, BAND_VSS)
 
     # latch pair
     upper, lower = pfet(canvas, "latch_pfet", LATCH), nfet(canvas, "latch_nfet", LATCH)
@@ -212,29 +241,7 @@ def band_half(canvas):
     stack(canvas, upper.left.x, XP_Y)
     canvas.hline("met3", -TRUNK_X, xp_end, XP_Y)
 
-    # output nor
-    pfet_a, nfet_a = pfet(canvas, "nor_pfet", NOR_A), nfet(canvas, "small_nfet", NOR_A)
-    pfet_b, nfet_b = pfet(canvas, "nor_pfet", NOR_B), nfet(canvas, "small_nfet", NOR_B)
-    gate_join(canvas, pfet_a, nfet_a)
-    gate_join(canvas, pfet_b, nfet_b)
-    to_rail(canvas, pfet_a.right, BAND_VDD)
-    canvas.rect("met1", pfet_b.right.left, pfet_b.right.top, pfet_a.left.right, pfet_b.right.top + 0.23)
-    to_rail(canvas, nfet_a.left, BAND_VSS)
-    to_rail(canvas, nfet_b.right, BAND_VSS)
-    strip_via(canvas, pfet_b.left)
-    strip_via(canvas, nfet_b.left)
-    riser(canvas, pfet_b.left.x, pfet_b.left.y, out)
-    drain = nfet_a.right
-    canvas.rect("met1", drain.left, min(drain.bottom, out - 0.16), drain.right, drain.top)
-    canvas.via("met1", "met3", drain.x, out)
-    canvas.hline("met3", pfet_b.left.x, drain.x, out)
-    ends["out"] = pfet_b.left.x
-    gate_via(canvas, nfet_a, NOR_A - 0.45)
-    riser(canvas, NOR_A - 0.45, GATE_Y, own)
-    ends["first"] = NOR_A - 0.45
-    gate_via(canvas, nfet_b, NOR_B + 0.45)
-    riser(canvas, NOR_B + 0.45, GATE_Y, back)
-    ends["second"] = NOR_B + 0.45
+    ends.update(output_nor(canvas, "small_nfet", NOR_A, NOR_B, BAND_VSS, BAND_VDD))
     return ends
 
 
@@ -474,18 +481,5 @@ def draw(devices, out):
     canvas.write(out)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Place and wire the comparator from Magic's device cells.")
-    parser.add_argument("devices", help="folder of the device GDS files that layout/comparator_devices.tcl writes")
-    parser.add_argument("out", help="GDS file to write")
-    arguments = parser.parse_args()
-    if not Path(arguments.devices).is_dir():
-        parser.error(f"device folder {arguments.devices} does not exist")
-    try:
-        draw(arguments.devices, arguments.out)
-    except FileNotFoundError as error:
-        sys.exit(f"{parser.prog}: error: {error}")
-
-
 if __name__ == "__main__":
-    main()
+    run(draw, "Place and wire the comparator from Magic's device cells.")

@@ -1,14 +1,12 @@
-import argparse
 import math
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from cells import Canvas
+from cells import Canvas, run
 from comparator import (BITS, CAP_ROW, CLOCK_X, GATE_Y, INPUT_X, LATCH_Y, OUT_Y, PAIR_EDGE, STRAP_X,
-                        SWITCH_ROW, TRUNK_X, TOP_N, BOTTOM_P, UNIT, XP_Y, gate_join, gate_via, inverters, nfet, pfet,
-                        riser, stack, strip_via, to_rail, trim_bank, twist)
+                        SWITCH_ROW, TRUNK_X, TOP_N, BOTTOM_P, UNIT, XP_Y, gate_join, inverters, nfet, pfet,
+                        output_nor, resets, riser, stack, strip_via, to_rail, trim_bank, twist)
 
 # latch band, in its own frame, with the first comparator's gap and lanes but taller devices
 BAND_VSS, BAND_VDD = -3.1, 6.5
@@ -62,26 +60,9 @@ def drop(canvas, lower, x, y):
 def band_half(canvas):
     """Resets, latch pair and output NOR of one side, left of the clock; returns where its wires end."""
     own, other = LATCH_Y
-    out, back = OUT_Y
     ends = {}
 
-    # reset of the integration node
-    reset = nfet(canvas, "small_nfet", RESET_X)
-    to_rail(canvas, reset.right, BAND_VSS)
-    gate_via(canvas, reset, RESET_X + 0.45)
-    stack(canvas, RESET_X + 0.45, GATE_Y)
-    strip_via(canvas, reset.left)
-    riser(canvas, reset.left.x, reset.left.y, XP_Y)
-    xp_end = reset.left.x
-
-    # reset of the latch node
-    reset = nfet(canvas, "small_nfet", RESET_L)
-    to_rail(canvas, reset.right, BAND_VSS)
-    gate_via(canvas, reset, RESET_L + 0.45)
-    stack(canvas, RESET_L + 0.45, GATE_Y)
-    strip_via(canvas, reset.left)
-    riser(canvas, reset.left.x, reset.left.y, own)
-    ends["clock"] = RESET_L + 0.45
+    xp_end, ends["clock"] = resets(canvas, RESET_X, RESET_L, BAND_VSS)
 
     # latch pair: four pfet fingers with xp on the outer and middle strips, two nfets under the drain strips
     upper = pfet(canvas, "latch_pfet", LATCH)
@@ -107,29 +88,7 @@ def band_half(canvas):
     ends["latch"] = LATCH
     canvas.hline("met3", -TRUNK_X, xp_end, XP_Y)
 
-    # output nor
-    pfet_a, nfet_a = pfet(canvas, "nor_pfet", NOR_A), nfet(canvas, "nor_nfet", NOR_A)
-    pfet_b, nfet_b = pfet(canvas, "nor_pfet", NOR_B), nfet(canvas, "nor_nfet", NOR_B)
-    gate_join(canvas, pfet_a, nfet_a)
-    gate_join(canvas, pfet_b, nfet_b)
-    to_rail(canvas, pfet_a.right, BAND_VDD)
-    canvas.rect("met1", pfet_b.right.left, pfet_b.right.top, pfet_a.left.right, pfet_b.right.top + 0.23)
-    to_rail(canvas, nfet_a.left, BAND_VSS)
-    to_rail(canvas, nfet_b.right, BAND_VSS)
-    strip_via(canvas, pfet_b.left)
-    strip_via(canvas, nfet_b.left)
-    riser(canvas, pfet_b.left.x, pfet_b.left.y, out)
-    drain = nfet_a.right
-    canvas.rect("met1", drain.left, min(drain.bottom, out - 0.16), drain.right, drain.top)
-    canvas.via("met1", "met3", drain.x, out)
-    canvas.hline("met3", pfet_b.left.x, drain.x, out)
-    ends["out"] = pfet_b.left.x
-    gate_via(canvas, nfet_a, NOR_A - 0.45)
-    riser(canvas, NOR_A - 0.45, GATE_Y, own)
-    ends["first"] = NOR_A - 0.45
-    gate_via(canvas, nfet_b, NOR_B + 0.45)
-    riser(canvas, NOR_B + 0.45, GATE_Y, back)
-    ends["second"] = NOR_B + 0.45
+    ends.update(output_nor(canvas, "nor_nfet", NOR_A, NOR_B, BAND_VSS, BAND_VDD))
     return ends
 
 
@@ -577,19 +536,5 @@ def draw(devices, out):
     canvas.write(out)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Place and wire the comparator with a preamplifier.")
-    parser.add_argument("devices",
-                        help="folder of the device GDS files that layout/comparator_preamp_devices.tcl writes")
-    parser.add_argument("out", help="GDS file to write, in the folder that holds the sub-cells' GDS files")
-    arguments = parser.parse_args()
-    if not Path(arguments.devices).is_dir():
-        parser.error(f"device folder {arguments.devices} does not exist")
-    try:
-        draw(arguments.devices, arguments.out)
-    except FileNotFoundError as error:
-        sys.exit(f"{parser.prog}: error: {error}")
-
-
 if __name__ == "__main__":
-    main()
+    run(draw, "Place and wire the comparator with a preamplifier.")
