@@ -27,8 +27,25 @@ btemperature temperature 0 v=temper
 * integration, where the short-circuit output currents carry the noise
 vboost boost_bias 0 dc 1.5
 vout out_bias 0 dc 0
-xbias boost_bias vdd vss pb_bias pc_bias cmp_bias
-xpre boost_bias inp inn pb_bias pc_bias opr omr cmp_preamp
+* kit devices with the sizes of cmp_bias and cmp_preamp, because the extracted cells are renumbered
+* and the gm probe must name a device of this deck. the held outputs leave the extracted output
+* capacitance to c_out_f, measured on xdut
+xmb pb_bias pb_bias boost_bias boost_bias sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xrc pc_bias pb_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=300
+xmns pc_bias ng_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xmnr ng_bias ng_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xrr ng_bias vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=900
+xmt middle_bias pb_bias boost_bias boost_bias sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xmcas tail_bias pc_bias middle_bias middle_bias sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xmip omr inp tail_bias boost_bias sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xmin opr inn tail_bias boost_bias sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 vsensep opr out_bias 0
 vsensem omr out_bias 0
 hsensep sp 0 vsensep 1
@@ -63,7 +80,7 @@ echo "boost_v = $boost_v"
 * preamplifier gain at the latch clock from inputs of either sign, each after 100 mV of the other sign
 set small = 0.5m
 save xdut.op xdut.om xdut.gp xdut.gm xdut.xp xdut.xn xdut.lp xdut.lm xdut.tail xdut.reset xdut.clkl xdut.boost
-save temperature @m.xdut.xpre.xmip.msky130_fd_pr__pfet_01v8_lvt[gm]
+save temperature
 foreach sign 1 -1
   let before = -$sign*0.1
   let after = $sign*$small
@@ -80,11 +97,9 @@ foreach sign 1 -1
     let output = (v(xdut.op) + v(xdut.om))/2
     meas tran output_mean avg output from=t_release to=t_clock
     meas tran boost_mean avg v(xdut.boost) from=t_release to=t_clock
-    meas tran pair_gm_mean avg @m.xdut.xpre.xmip.msky130_fd_pr__pfet_01v8_lvt[gm] from=t_release to=t_clock
     meas tran temperature_c find v(temperature) at=t_clock
     set output_mean = "$&output_mean"
     set boost_mean = "$&boost_mean"
-    set pair_gm_mean = "$&pair_gm_mean"
     set temperature_c = "$&temperature_c"
     let vint = (v(xdut.xp) + v(xdut.xn))/2
     let vlatch = (v(xdut.lp) + v(xdut.lm))/2
@@ -132,7 +147,6 @@ echo "t_latch_s = $latch_window"
 echo "gain = $&gain"
 echo "c_out_f = $&c_out"
 echo "temperature_c = $temperature_c"
-echo "pair_gm_transient_s = $pair_gm_mean"
 echo "output_mean_v = $output_mean"
 echo "boost_mean_v = $boost_mean"
 echo "latch_gate_v = $gate_mid"
@@ -146,8 +160,8 @@ alter vout dc = $output_mean
 noise v(sp, sm) vin dec 20 1e3 1e12
 setplot noise1
 wrdata preamp_density.txt inoise_spectrum
-let pair_gm = @m.xpre.xmip.msky130_fd_pr__pfet_01v8_lvt[gm]
-let pair_id = @m.xpre.xmip.msky130_fd_pr__pfet_01v8_lvt[id]
+let pair_gm = @m.xmip.msky130_fd_pr__pfet_01v8_lvt[gm]
+let pair_id = @m.xmip.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "pair_gm_s = $&pair_gm"
 echo "pair_id_a = $&pair_id"
 

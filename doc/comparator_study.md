@@ -91,7 +91,7 @@ Against the targets of the front-end description, section Comparator, the schema
 
 ### Noise and loads
 
-The preamp_noise bench refers three parts of the noise to the input at the latch clock. The preamplifier integrates from cleared outputs over the window T from the release of the output short to the latch clock, and its part is the .noise density of a replica of the bias and preamplifier, held at the mean boost and output levels of that window, integrated over 1/(2T). The clear and short switches leave 2kT/C on each output, where C is found from a differential test current into the outputs. The latch input pair adds its own noise over its window. These two parts are divided by the gain that the preamplifier has built up at the latch clock, which agrees with gm T/C within 0.5 % at every corner. The table gives the largest figure over 0 V, 0.1 V and 0.5 V common mode, with its parts at 0.5 V (`--at vcmin=0,0.1,0.5`). The noise row allows 0.5 mV.
+The preamp_noise bench refers three parts of the noise to the input at the latch clock. The preamplifier integrates from cleared outputs over the window T from the release of the output short to the latch clock, and its part is the .noise density of a replica of the bias and preamplifier, held at the mean boost and output levels of that window, integrated over 1/(2T). The clear and short switches leave 2kT/C on each output, where C is found from a differential test current into the outputs. The latch input pair adds its own noise over its window. These two parts are divided by the gain that the preamplifier has built up at the latch clock. On the schematic that gain agreed with gm T/C within 0.5 % at every corner, in a first version of the bench that read the gm of the pair in the transient. The replica of the bias and preamplifier is drawn from kit devices in the deck, with the sizes of cmp_bias and cmp_preamp, so that its gm can be read on an extracted comparator too. The table gives the largest figure over 0 V, 0.1 V and 0.5 V common mode, with its parts at 0.5 V (`--at vcmin=0,0.1,0.5`). The noise row allows 0.5 mV.
 
 | corner | vn | preamplifier | reset | latch | gain | T | C |
 |---|---|---|---|---|---|---|---|
@@ -173,7 +173,17 @@ The layout of the section Comparator layout runs in place of the first design wi
 | trim half range at 0.5 V | 17.4 mV | 15.7 mV | 20.1 mV |
 | trim, samples 1 and 2: trimmed offset, shift | 0.52, 0.075 mV; 0.075, 0.10 mV | 0.05 mV, 0.125 mV; no trip point below 49.6 mV | not run |
 
-The decision stays within 40 ns at every corner. The extracted wiring of op and om (about 30 fF each, from the preamplifier's output trunks and the lanes to the switch band) doubles the preamplifier's output capacitance, from 26.8 fF to 56.4 fF at tt as read by preamp_noise, and roughly halves the gain at the latch clock, to 1.3 at tt and 0.75 at ss. The trim step at the input grows with it and passes 1.1 mV at ff. On sample 2 at ss the extracted comparator never decided positive at code 16 up to 49.6 mV, the same sample whose threshold jumps on the schematic. preamp_noise can't run on the extracted netlist as written, because its replica reads the gm of a device by name, which extraction renumbers. The ff trim samples were not run.
+The decision stays within 40 ns at every corner. The extracted wiring of op and om (about 30 fF each, from the preamplifier's output trunks and the lanes to the switch band) doubles the preamplifier's output capacitance, from 26.8 fF to 56.4 fF at tt as read by preamp_noise, and roughly halves the gain at the latch clock, to 1.3 at tt and 0.75 at ss. The trim step at the input grows with it and passes 1.1 mV at ff. On sample 2 at ss the extracted comparator never decided positive at code 16 up to 49.6 mV, the same sample whose threshold jumps on the schematic. The ff trim samples were not run.
+
+preamp_noise on the extracted netlist (`--corner tt,ss_cold,ff_hot --at vcmin=0,0.1,0.5`, about 8 minutes of one core a run) gives these figures, the largest over the three common modes, all at 0.5 V:
+
+| corner | vn | preamplifier | reset | latch | gain | C | T |
+|---|---|---|---|---|---|---|---|
+| tt 27 C | 0.453 mV | 0.295 mV | 0.301 mV | 0.167 mV | 1.27 | 56.4 fF | 21.0 ns |
+| ss -40 C | refused, 0.579 mV by hand | 0.282 mV | 0.468 mV | 0.190 mV | 0.72 | 57.3 fF | 20.6 ns |
+| ff 85 C | 0.479 mV | 0.319 mV | 0.289 mV | 0.210 mV | 1.44 | 56.9 fF | 19.4 ns |
+
+At ss `belcap post preamp_noise` refuses the run, because the gain at the latch clock is not above 1. The ss figures are the post's own formulas applied by hand to the printed values, without that check, so the noise row misses at ss after extraction. The figures at tt and ff read low: the replica in the deck carries 200 nA a side, while the extracted pair carries 155 nA (gm 3.43 uS against 4.32 uS at tt), and scaling the preamplifier part by the square root of that ratio puts tt at 0.478 mV and ff at 0.499 mV. The lower current comes from the bias diode MB, which the layout draws as two fingers of 2/4 while the tail XMT has fingers of 4/4. In a separate bias run, splitting only MB into two w = 2 devices moves its Vsg from 0.443 V to 0.432 V and the tail from 200 nA to 165 nA. LVS passes, as it merges parallel devices, so the next layout must give MB the finger width of the tail.
 
 ### Attempts
 
@@ -282,4 +292,4 @@ Outside the core the two sides differ, as CLKC runs down the left side to the pu
 
 ## Conclusion
 
-On the first design the offset_trimmed row needs a latch whose input-referred offset does not move with common mode, and the trim_range row needs a trim whose step does not scale with I/gm, such as a trim bank on the top plates. The comparator with a preamplifier meets the first need on its schematic, with a shift of 0.074 mV rms or less over 0 V to 0.5 V. In a running conversion, however, its trimmed threshold follows the preamplifier gain, by about 0.21 mV rms at tt, 0.42 mV rms at ss and 0.10 mV rms at ff, for as long as the trim bank sits behind the preamplifier. Its trim bank is still on the latch's integration nodes and its half range at ss is short of three sigma. On 40 samples of the schematic it meets offset_trimmed, trim_range and cm_shift at tt and ff, and fails them at ss on two samples whose preamplifier runs out of headroom on a low boost. It is laid out and its extracted decision is within 40 ns at every corner, but the wiring of its outputs halves the preamplifier gain. Until that is repaired, its noise is measured after extraction and its trim bench fits the CI budget, the rows are judged on the first design and stay in signoff/pending.
+On the first design the offset_trimmed row needs a latch whose input-referred offset does not move with common mode, and the trim_range row needs a trim whose step does not scale with I/gm, such as a trim bank on the top plates. The comparator with a preamplifier meets the first need on its schematic, with a shift of 0.074 mV rms or less over 0 V to 0.5 V. In a running conversion, however, its trimmed threshold follows the preamplifier gain, by about 0.21 mV rms at tt, 0.42 mV rms at ss and 0.10 mV rms at ff, for as long as the trim bank sits behind the preamplifier. Its trim bank is still on the latch's integration nodes and its half range at ss is short of three sigma. On 40 samples of the schematic it meets offset_trimmed, trim_range and cm_shift at tt and ff, and fails them at ss on two samples whose preamplifier runs out of headroom on a low boost. It is laid out and its extracted decision is within 40 ns at every corner, but the wiring of its outputs halves the preamplifier gain, the bias diode drawn in narrower fingers than the tail lowers the tail current by about a fifth, and its extracted noise misses at ss (0.58 mV). Until those are repaired and its trim bench fits the CI budget, the rows are judged on the first design and stay in signoff/pending.
