@@ -102,7 +102,7 @@ A serious case breaks a row of the specification or a conversion of a clean desi
      - A static preamplifier whose outputs are shorted until the latch's clock edge has built up only 0.06 to 0.36 of its gain when the latch fires, for a time constant of 13 ns. The latch's own noise (0.13 to 0.21 mV) and offset reach the input multiplied by 3 to 17, which breaks the noise row and the offset budget of the trim.
      - serious
      - The short is released while the DAC settles, the preamplifier's time constant is held to about 4 ns at ss -40 C, and noise and offset are judged with the comparator's timing as drawn (section Comparator).
-     - Partly built. On the schematic of the comparator with a preamplifier the short is released at the CLKC edge and the latch fires about 18 ns later at every corner (cmp_delay), when the preamplifier has a gain of 2.0 to 3.2. Its decision after 100 mV of the other sign takes 23.3 ns at ss -40 C (preamp_decision bench). The noise with the latch and the reset of the outputs included is 0.382 mV to 0.398 mV, of which the latch gives 0.074 mV to 0.104 mV, and decision counts under trnoise agree at tt (preamp_noise and preamp_noise_counts benches, comparator design study, section Noise and loads). The rows on the extracted design wait for the layout of the whole comparator.
+     - Partly built. On the schematic of the comparator with a preamplifier the short is released at the CLKC edge and the latch fires about 18 ns later at every corner (cmp_delay), when the preamplifier has a gain of 2.0 to 3.2. Its decision after 100 mV of the other sign takes 23.3 ns at ss -40 C (preamp_decision bench). The noise with the latch and the reset of the outputs included is 0.382 mV to 0.398 mV, of which the latch gives 0.074 mV to 0.104 mV, and decision counts under trnoise agree at tt (preamp_noise and preamp_noise_counts benches, comparator design study, section Noise and loads). The whole comparator is laid out, and on its extracted netlist the output wiring doubles the capacitance of the preamplifier outputs, so the gain at the latch clock falls to 1.3 at tt and 0.72 at ss, and the noise is 0.453 mV at tt, 0.479 mV at ff and about 0.58 mV at ss, a miss (comparator design study, section First runs on the extracted layout).
    * - 18
      - With both top plates near 0.5 V the connection switch (nfet_01v8_lvt, gate at VDD) does not conduct (1.1 MOhm um at tt, 69 MOhm um at ss). A trim bank on one top-plate net then acts on one sub-array at the first decision and on both at the later ones. A 2.5 mV step measured 4.9 mV at ss after 60 ns, which leaves a trimmed part 2.5 LSB off at mid-scale. A comparator bench with one input capacitor cannot show this.
      - serious
