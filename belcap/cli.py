@@ -10,6 +10,7 @@ COMMANDS = {
     "size": ("belcap.size", "unit capacitance from the linearity and kT/C bounds"),
     "energy": ("belcap.energy_command", "average switching energy of the DAC schemes"),
     "mismatch": ("belcap.mismatch", "behavioural Monte Carlo of RMS DNL and INL"),
+    "noise": ("belcap.noise", "input-referred noise of the comparator from noisy transients"),
     "trim": ("belcap.trim", "comparator trim code by bisection and the residual offset"),
     "offsets": ("belcap.offsets", "offset distributions of the trim bench, as a table and a plot"),
 }

@@ -61,13 +61,6 @@ def integrated_noise(frequency, density, window):
     return math.sqrt(np.trapezoid(density**2 * weight, frequency))
 
 
-def noise(folder):
-    log = (folder / "run.log").read_text(errors="replace")
-    window = read_value(log, "t_int_s")
-    frequency, density = read_spectrum(folder / "noise_density.txt")
-    return integrated_noise(frequency, density, window)
-
-
 def density_at(frequency, density, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise BenchError(f"{at:g} Hz lies outside the spectrum")
@@ -145,13 +138,11 @@ def run_folder():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="belcap post", description=__doc__)
-    parser.add_argument("bench", choices=["noise", "preamp_noise", "decision"])
+    parser.add_argument("bench", choices=["preamp_noise", "decision"])
     args = parser.parse_args(argv)
     try:
         folder = run_folder()
-        if args.bench == "noise":
-            print(f"vn_mv = {noise(folder) * 1e3:.4f}")
-        elif args.bench == "preamp_noise":
+        if args.bench == "preamp_noise":
             for name, value in preamp_noise(folder).items():
                 print(f"{name} = {value:.4f}")
         else:

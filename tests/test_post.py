@@ -14,6 +14,12 @@ def write_run(folder, log, spectrum=None):
         (folder / "noise_density.txt").write_text("\n".join(lines) + "\n")
 
 
+def noise(folder):
+    """The static noise of the comparator bench from a run folder, as belcap noise computes it."""
+    window = post.read_value((folder / "run.log").read_text(), "t_int_s")
+    return post.integrated_noise(*post.read_spectrum(folder / "noise_density.txt"), window)
+
+
 def white_spectrum(density, points=400):
     frequency = np.logspace(3, 12, points)
     return list(zip(frequency, np.full(points, density)))
@@ -23,7 +29,7 @@ def test_white_noise_matches_the_integrator_bandwidth(tmp_path):
     # hand calculation: 5 nV/sqrt(Hz) over a 0.4 ns window, bandwidth 1/(2 T) = 1.25 GHz
     write_run(tmp_path, "t_int_s = 4e-10\n", white_spectrum(5e-9, points=4000))
     expected = 5e-9 * math.sqrt(1 / (2 * 4e-10))
-    assert post.noise(tmp_path) == pytest.approx(expected, rel=0.02)
+    assert noise(tmp_path) == pytest.approx(expected, rel=0.02)
 
 
 def test_longer_window_gives_less_noise(tmp_path):
@@ -32,7 +38,7 @@ def test_longer_window_gives_less_noise(tmp_path):
     long.mkdir()
     write_run(short, "t_int_s = 2e-10\n", white_spectrum(5e-9))
     write_run(long, "t_int_s = 8e-10\n", white_spectrum(5e-9))
-    assert post.noise(short) == pytest.approx(2 * post.noise(long), rel=0.03)
+    assert noise(short) == pytest.approx(2 * noise(long), rel=0.03)
 
 
 def test_bench_noise_case(tmp_path):
@@ -40,32 +46,32 @@ def test_bench_noise_case(tmp_path):
     case = Path(__file__).parent / "cases" / "noise_tt_0p5"
     write_run(tmp_path, (case / "run_log.txt").read_text())
     (tmp_path / "noise_density.txt").write_text((case / "noise_density.txt").read_text())
-    assert post.noise(tmp_path) * 1e3 == pytest.approx(0.206, abs=0.002)
+    assert noise(tmp_path) * 1e3 == pytest.approx(0.206, abs=0.002)
 
 
 @pytest.mark.parametrize("log", ["", "t_int_s = \n", "t_int_s = abc\n", "t_int_s = 1e-10\nt_int_s = 2e-10\n", "t_int_s = nan\n"])
 def test_garbled_window_fails(tmp_path, log):
     write_run(tmp_path, log, white_spectrum(5e-9))
     with pytest.raises(post.BenchError):
-        post.noise(tmp_path)
+        noise(tmp_path)
 
 
 def test_negative_window_fails(tmp_path):
     write_run(tmp_path, "t_int_s = -4e-10\n", white_spectrum(5e-9))
     with pytest.raises(post.BenchError):
-        post.noise(tmp_path)
+        noise(tmp_path)
 
 
 def test_missing_spectrum_fails(tmp_path):
     write_run(tmp_path, "t_int_s = 4e-10\n")
     with pytest.raises(post.BenchError):
-        post.noise(tmp_path)
+        noise(tmp_path)
 
 
 def test_truncated_spectrum_fails(tmp_path):
     write_run(tmp_path, "t_int_s = 4e-10\n", white_spectrum(5e-9)[:10])
     with pytest.raises(post.BenchError):
-        post.noise(tmp_path)
+        noise(tmp_path)
 
 
 def test_spectrum_of_20_points_passes_and_of_19_fails(tmp_path):
@@ -91,7 +97,7 @@ def test_spectrum_that_stops_early_fails(tmp_path):
     frequency = np.logspace(3, 9, 200)
     write_run(tmp_path, "t_int_s = 4e-10\n", list(zip(frequency, np.full(200, 5e-9))))
     with pytest.raises(post.BenchError):
-        post.noise(tmp_path)
+        noise(tmp_path)
 
 
 def test_garbled_spectrum_line_fails(tmp_path):
@@ -99,7 +105,7 @@ def test_garbled_spectrum_line_fails(tmp_path):
     with open(tmp_path / "noise_density.txt", "a") as spectrum:
         spectrum.write("1e12 x\n")
     with pytest.raises(post.BenchError):
-        post.noise(tmp_path)
+        noise(tmp_path)
 
 
 def test_unordered_spectrum_fails(tmp_path):
@@ -107,7 +113,7 @@ def test_unordered_spectrum_fails(tmp_path):
     rows[5], rows[6] = rows[6], rows[5]
     write_run(tmp_path, "t_int_s = 4e-10\n", rows)
     with pytest.raises(post.BenchError):
-        post.noise(tmp_path)
+        noise(tmp_path)
 
 
 @pytest.mark.parametrize(
