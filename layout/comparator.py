@@ -10,8 +10,8 @@ FIRST_ROW = {8: 3, 9: 4}
 
 # latch band, in its own frame: nfet tops, pfet bottoms, the via row in the gap between them, the xp row
 TOP_N, BOTTOM_P, GATE_Y, XP_Y = 0.5, 1.9, 1.1, 3.4
-BAND_VSS, BAND_VDD = -1.1, 4.5
-CLKC_Y = -3.1
+BAND_VSS, BAND_VDD = -2.1, 6.5
+CLKC_Y = -4.1
 CLOCK_X = 0.5
 
 # lanes of the crossing wires: each half keeps its own node on the first and the other side's on the second,
@@ -19,8 +19,10 @@ CLOCK_X = 0.5
 LATCH_Y = (2.7, 2.0)
 OUT_Y = (-0.45, 0.29)
 BRIDGE = 0.7
-RESET_X, RESET_L, LATCH, NOR_A, NOR_B = -1.5, -2.7, -4.1, -5.7, -7.1
-BAND_EDGE = 8.2
+RESET_X, RESET_L, LATCH, NOR_A, NOR_B = -1.5, -2.7, -4.4, -6.3, -7.7
+BAND_EDGE = 8.8
+# the latch nfet sits off the column by half its strip pitch, so that its drain lies under the pfet's middle strip
+LATCH_NFET = 0.22
 
 # input pair and the trunks beside it
 UNIT = 1.93
@@ -225,20 +227,21 @@ def band_half(canvas):
 
     xp_end, ends["clock"] = resets(canvas, RESET_X, RESET_L, BAND_VSS)
 
-    # latch pair
-    upper, lower = pfet(canvas, "latch_pfet", LATCH), nfet(canvas, "latch_nfet", LATCH)
-    gate_join(canvas, upper, lower)
+    # latch pair, xp on both outer pfet strips and the nfet's drain under the middle one
+    upper, lower = pfet(canvas, "latch_pfet", LATCH), nfet(canvas, "latch_nfet", LATCH - LATCH_NFET)
+    pads = upper.gates
+    canvas.rect("met1", pads[0].left, lower.gate.bottom, pads[-1].right, pads[0].top)
     to_rail(canvas, lower.left, BAND_VSS)
-    strip_via(canvas, upper.right)
     strip_via(canvas, lower.right)
-    drain_x = (upper.right.x + lower.right.x) / 2
-    canvas.vline("met2", drain_x, lower.right.y, upper.right.y, width=0.36)
-    stack(canvas, drain_x, own)
+    canvas.vline("met2", lower.right.x, lower.right.y, own, width=0.26)
+    strip_via(canvas, upper.strips[1], own)
+    stack(canvas, upper.strips[1].x, own)
     gate_via(canvas, lower, LATCH - 0.5)
     riser(canvas, LATCH - 0.5, GATE_Y, other)
     ends["latch"] = LATCH - 0.5
-    strip_via(canvas, upper.left, XP_Y)
-    stack(canvas, upper.left.x, XP_Y)
+    for strip in (upper.left, upper.right):
+        strip_via(canvas, strip, XP_Y)
+        stack(canvas, strip.x, XP_Y)
     canvas.hline("met3", -TRUNK_X, xp_end, XP_Y)
 
     ends.update(output_nor(canvas, "small_nfet", NOR_A, NOR_B, BAND_VSS, BAND_VDD))
@@ -301,8 +304,8 @@ def band(canvas):
     canvas.label("met3", "lp", -ends["first"], LATCH_Y[0])
 
     # implants, rails and guard taps
-    canvas.rect("nsdm", NOR_B - 0.5, TOP_N - 1.125, 0.5 - NOR_B, TOP_N + 0.125)
-    canvas.rect("psdm", NOR_B - 0.5, BOTTOM_P - 0.125, 0.5 - NOR_B, BOTTOM_P + 2.125)
+    canvas.rect("nsdm", NOR_B - 0.5, TOP_N - height(canvas, "latch_nfet") - 0.125, 0.5 - NOR_B, TOP_N + 0.125)
+    canvas.rect("psdm", NOR_B - 0.5, BOTTOM_P - 0.125, 0.5 - NOR_B, BOTTOM_P + height(canvas, "latch_pfet") + 0.125)
     canvas.tap_line("ptap", -15.5, BAND_VSS, 15.5, BAND_VSS)
     canvas.tap_line("ntap", -BAND_EDGE, BAND_VDD, BAND_EDGE, BAND_VDD)
     for x in (-BAND_EDGE, BAND_EDGE):
@@ -462,7 +465,7 @@ def draw(devices, out):
     band_y = bank_top - BAND_VSS
     with canvas.frame(0, band_y):
         clock_x = band(canvas)
-        rail, drain = tail(canvas, clock_x, 5.3)
+        rail, drain = tail(canvas, clock_x, BAND_VDD + 0.8)
     rail += band_y
 
     # input pair

@@ -41,22 +41,22 @@ C {lab_pin.sym} 700 -420 0 0 {name=l18 lab=INN}
 C {lab_pin.sym} 740 -390 0 1 {name=l19 lab=xn}
 C {lab_pin.sym} 740 -420 0 1 {name=l20 lab=VDD}
 T {latch} 500 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -260 0 0 {name=MLP1 W=2 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -260 0 0 {name=MLP1 W=8 L=0.35 nf=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 -290 0 1 {name=l21 lab=xp}
 C {lab_pin.sym} 460 -260 0 0 {name=l22 lab=lp}
 C {lab_pin.sym} 500 -230 0 1 {name=l23 lab=lm}
 C {lab_pin.sym} 500 -260 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -260 0 0 {name=MLP2 W=2 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -260 0 0 {name=MLP2 W=8 L=0.35 nf=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -290 0 1 {name=l25 lab=xn}
 C {lab_pin.sym} 700 -260 0 0 {name=l26 lab=lm}
 C {lab_pin.sym} 740 -230 0 1 {name=l27 lab=lp}
 C {lab_pin.sym} 740 -260 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -120 0 0 {name=MLN1 W=1 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -120 0 0 {name=MLN1 W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 -150 0 1 {name=l29 lab=lm}
 C {lab_pin.sym} 460 -120 0 0 {name=l30 lab=lp}
 C {lab_pin.sym} 500 -90 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 500 -120 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -120 0 0 {name=MLN2 W=1 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -120 0 0 {name=MLN2 W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -150 0 1 {name=l33 lab=lp}
 C {lab_pin.sym} 700 -120 0 0 {name=l34 lab=lm}
 C {lab_pin.sym} 740 -90 0 1 {name=l35 lab=VSS}

@@ -8,7 +8,7 @@ The front-end description (doc/frontend.md) gives the front end as it is to be b
 
 | cell | state |
 |---|---|
-| comparator | drawn as a Strong-Arm latch with a 5-bit trim bank; DRC, LVS, extraction and the noise and decision rows pass at the three corners; offset_trimmed and trim_range miss at every corner, because the offset moves with the input common mode (comparator datasheet, section Trim) |
+| comparator | drawn as a Strong-Arm latch with a 5-bit trim bank; DRC, LVS, extraction and the decision row pass at the three corners; the noise row misses at 0 V and 0.1 V common mode at tt and ff (comparator datasheet, section Figures); offset_trimmed and trim_range miss at every corner, because the offset moves with the input common mode (comparator datasheet, section Trim) |
 | comparator_preamp, with cmp_preamp, cmp_bias, cmp_pump, cmp_delay | the comparator with a preamplifier, generated on the schematic (xschem/preamp/) and laid out whole from its four laid-out cells; every one passes DRC, LVS and extraction; it meets the common-mode shift on the schematic, and the rows are still judged on the first design (comparator design study, section Comparator with a preamplifier) |
 | dac_array, dac_drivers, sample_switch, connect_switch, frontend | not drawn |
 
@@ -33,7 +33,7 @@ On a machine with the tools below, two commands build and check everything:
 
     pip install -e .             # or pip install -e ".[test]" for pytest as well
 
-On a fresh clone with an empty HOME, pinned to 2 cores (2026-12-25), `make` took 63 s and `make test` 1640 s, of which pytest took 28 s and the spec check of the sign-off 1549 s. Most of the spec check is the trim bench, 40 mismatch samples at each corner.
+On a fresh clone with an empty HOME, pinned to 2 cores, .ci/run of 2026-12-25 took 111 minutes, with `make test` at 6670 s. Most of it is the trim bench, 40 mismatch samples at each corner at about 80 s of one core each, which overruns its share of 16 CPU minutes (front-end description, section Budgets). The noise bench of 2026-12-26 adds nine runs of 2 to 5 minutes of one core (25 CPU minutes in `signoff sim signoff/frontend.toml noise --corner tt,ss_cold,ff_hot --at vcmin=0,0.1,0.5 -j 4`), against the comparator's share of 12 CPU minutes for all its checks.
 
 ## Tools
 
@@ -60,7 +60,8 @@ On a fresh clone with an empty HOME, pinned to 2 cores (2026-12-25), `make` took
 | `belcap mismatch [--samples 500] [--sigma 0.01] [--seed 1]` | behavioural Monte Carlo of DNL and INL at sigma0/C of the unit |
 | `belcap trim [--header H --netlist N --dir D] [--settle-node NODE]` | trim code of one comparator mismatch sample by bisection, and the residual offset at 0.5 V, 0.25 V, 0.1 V and 0 V common mode, with NODE (a pumped supply) settled by clocking first; the command of the signoff bench trim, which sets the three paths and takes NODE from the variable trim_settle_node |
 | `belcap offsets build/sim_trim40_tt/spec ... [--svg F] [--csv FOLDER]` | table of the offset distributions from trim bench runs (`signoff sim ... trim --out`), with histograms in SVG; --csv writes each corner's figures, which belcap offsets reads back |
-| `belcap post noise` or `belcap post decision` | figures of a signoff bench run, called by the bench in its run folder |
+| `belcap noise [--header H --netlist N --dir D] [--trials 40] [--offset-mv X]` | input-referred noise of the comparator from a noise-free and a noisy transient with a noise current across every device; with --offset-mv, the decisions that come out high that far above the trip point; the command of the signoff benches noise and noise_counts |
+| `belcap post preamp_noise` or `belcap post decision` | figures of a signoff bench run, called by the bench in its run folder |
 
 `make` runs the study commands and writes their figures to build/study/. `make offsets-plot` draws doc/comparator_offsets.svg again from the three small tables in doc/data/.
 

@@ -19,8 +19,8 @@ The comparator is a Strong-Arm latch with a pfet input pair, followed by an SR l
 |---|---|---|---|
 | input pair MINP, MINN | pfet_01v8_lvt | 64 / 0.35 each, 16 fingers | bodies at VDD |
 | tail MT | pfet_01v8_lvt | 8 / 0.35, 2 fingers | gate at the inverted clock |
-| latch pfets MLP1, MLP2 | pfet_01v8_lvt | 2 / 0.35 | sources on xp and xn |
-| latch nfets MLN1, MLN2 | nfet_01v8_lvt | 1 / 0.15 | |
+| latch pfets MLP1, MLP2 | pfet_01v8_lvt | 8 / 0.35, 2 fingers | sources on xp and xn |
+| latch nfets MLN1, MLN2 | nfet_01v8_lvt | 2 / 0.15 | |
 | reset nfets | nfet_01v8 | 0.42 / 0.15 | on xp, xn, lp, lm |
 | clock inverter | pfet_01v8, nfet_01v8 | 1.68 / 0.15, 0.84 / 0.15, 2 fingers each | drawn as two mirrored halves |
 | SR latch, two NOR2 | pfet_01v8, nfet_01v8 | 1.26 / 0.15, 0.42 / 0.15 | |
@@ -34,124 +34,128 @@ A trim capacitor is an nfet with its gate on the integration node and its drain 
 
 ## Layout
 
-The cell measures 33.1 um by 51.8 um. The input pair sits at the top in two rows of ten units of W = 8 um in two fingers, ordered D A B B A B A A B D and D B A A B A B B A D, so both halves share one centroid in x and in y. The four end dummies have gate, source and drain tied to VDD. Each row carries its drain, tail and gate buses on met2, and a met2 shield at VDD runs below the lower row, between the rows and above the upper row, so that every bus of one row sees the same neighbours as its mirror image in the other. The tail device is centred below the pair. The integration nodes leave the pair on mirror-image met3 trunks of equal length.
+The cell measures 33.1 um by 54.8 um. The input pair sits at the top in two rows of ten units of W = 8 um in two fingers, ordered D A B B A B A A B D and D B A A B A B B A D, so both halves share one centroid in x and in y. The four end dummies have gate, source and drain tied to VDD. Each row carries its drain, tail and gate buses on met2, and a met2 shield at VDD runs below the lower row, between the rows and above the upper row, so that every bus of one row sees the same neighbours as its mirror image in the other. The tail device is centred below the pair. The integration nodes leave the pair on mirror-image met3 trunks of equal length.
 
-The latch, reset devices, clock inverter and output latch form one band below the tail, mirrored about the centre line. The latch nodes cross the band on two met3 lanes, and so do the outputs. Each half keeps its own node on the upper lane and the other side's node on the lower lane, and the two wires change lanes on the centre line, where lp and OUTN stay on met3 and lm and OUTP bridge over them on met4. The clock inverter is split into two mirrored halves whose drains drive the reset gates of their own half, and the halves of clkb meet only through the gate of the tail device, so no clkb wire runs under the lane crossing. The two trim banks sit side by side under the band as exact mirror images, each with a row and two columns of dummy units and its own substrate ring, and the five trim inverters are placed between and below them. CLKC enters on met2 on the centre line between the banks. Every device group is enclosed by a tap ring of its own well or substrate.
+The latch, reset devices, clock inverter and output latch form one band below the tail, mirrored about the centre line. Each latch nfet sits under the drain of its two-finger pfet, so that one met2 riser joins them to the node's own lane, and the two source strips of the pfet meet on the integration node's met3 line. The latch nodes cross the band on two met3 lanes, and so do the outputs. Each half keeps its own node on the upper lane and the other side's node on the lower lane, and the two wires change lanes on the centre line, where lp and OUTN stay on met3 and lm and OUTP bridge over them on met4. The clock inverter is split into two mirrored halves whose drains drive the reset gates of their own half, and the halves of clkb meet only through the gate of the tail device, so no clkb wire runs under the lane crossing. The two trim banks sit side by side under the band as exact mirror images, each with a row and two columns of dummy units and its own substrate ring, and the five trim inverters are placed between and below them. CLKC enters on met2 on the centre line between the banks. Every device group is enclosed by a tap ring of its own well or substrate.
 
-The latch nodes carry only 6.0 fF of wiring, so their coupling must match closely. The extracted wiring capacitances are 37.50 fF and 37.49 fF on xp and xn and 6.000 fF and 6.004 fF on lm and lp, and clkb couples 0.403 fF to lm and 0.424 fF to lp. The unequal clkb coupling of the first layout and its effect on the trip point are described in the comparator design study, section First version.
+The latch nodes carry only 8.0 fF of wiring, so their coupling must match closely. The extracted wiring capacitances are 39.23 fF and 39.21 fF on xp and xn and 7.967 fF and 7.957 fF on lm and lp, and clkb couples 0.383 fF to lm and 0.395 fF to lp (extraction of the signoff run of 2026-12-26). The unequal clkb coupling of the first layout and its effect on the trip point are described in the comparator design study, section First version.
 
 Devices come from Magic's generators (layout/comparator_devices.tcl), and placement and wiring are done by klayout.db (layout/comparator.py). `make layout` writes build/gds/comparator.gds.
 
 ## Figures
 
-The figures below come from the signoff run of 2026-12-24 (`signoff run signoff/frontend.toml`, signoff 1.6c) on the extracted comparator, with wiring capacitance, trim code 16 and 10 fF on each output. DRC, LVS and extraction passed in that run.
+The figures below come from the extracted comparator, with wiring capacitance, trim code 16 and 10 fF on each output. DRC, LVS and extraction passed in `signoff run signoff/frontend.toml --only drc,lvs,pex` of 2026-12-26 (signoff 1.6c).
 
-Input-referred rms noise (signoff row noise, at most 0.5 mV):
+Input-referred rms noise of the whole comparator (signoff row noise, at most 0.5 mV; `signoff sim signoff/frontend.toml noise --corner C --at vcmin=0,0.1,0.5 -j 4` of 2026-12-26):
 
-| corner | 0 V | 0.1 V | 0.5 V |
-|---|---|---|---|
-| tt 27 C | 0.132 mV | 0.132 mV | 0.123 mV |
-| ss -40 C | 0.082 mV | 0.082 mV | 0.069 mV |
-| ff 85 C | 0.205 mV | 0.196 mV | 0.190 mV |
+| corner | 0 V | 0.1 V | 0.5 V | static figure, 0 V to 0.5 V |
+|---|---|---|---|---|
+| tt 27 C | 1.02 mV | 0.51 mV | 0.22 mV | 0.144 to 0.130 mV |
+| ss -40 C | 0.49 mV | 0.23 mV | 0.11 mV | 0.083 to 0.071 mV |
+| ff 85 C | 0.99 mV | 0.88 mV | 0.35 mV | 0.217 to 0.205 mV |
 
-Decision time at 0.88 mV overdrive about the trip point, after a decision on 100 mV of the other sign, the worse of the two signs (signoff row decision, at most 40 ns; `signoff sim signoff/frontend.toml decision --corner C -j 1` of 2026-12-25):
+Each figure comes from 40 noisy decisions, so its own spread is about 11 %.
+
+The row misses at 0 V and 0.1 V common mode, and it stands in signoff/pending. At low common mode the tail node sits only a few tenths of a volt above the input, so the pair leaves saturation while the integration nodes climb to the threshold of the latch pfets, and xp and xn are then drawn together through the pair towards the tail node. The difference on xp and xn has fallen again by the time the latch pfets take it over, so the kT/C that the reset switches leave on lp and lm and the noise of the latch devices, which enter at the gate-source voltage of the latch pfets, are divided by a gain near 1. The static figure in the last column holds the input pair alone.
+
+Decision time at 0.88 mV overdrive about the trip point, after a decision on 100 mV of the other sign, the worse of the two signs (signoff row decision, at most 40 ns; `signoff sim signoff/frontend.toml decision --corner tt,ss_cold,ff_hot -j 2` of 2026-12-26):
 
 | corner | 0 V | 0.1 V | 0.2 V | 0.3 V | 0.4 V | 0.5 V |
 |---|---|---|---|---|---|---|
-| tt 27 C | 6.6 ns | 6.3 ns | 6.1 ns | 6.0 ns | 6.1 ns | 6.4 ns |
-| ss -40 C | 26.2 ns | 21.3 ns | 19.1 ns | 18.5 ns | 20.3 ns | 31.7 ns |
-| ff 85 C | 4.0 ns | 3.9 ns | 3.8 ns | 3.7 ns | 3.6 ns | 3.6 ns |
+| tt 27 C | 6.0 ns | 5.8 ns | 5.7 ns | 5.6 ns | 5.7 ns | 6.3 ns |
+| ss -40 C | 19.9 ns | 17.9 ns | 17.1 ns | 17.4 ns | 20.2 ns | 33.9 ns |
+| ff 85 C | 3.7 ns | 3.6 ns | 3.5 ns | 3.5 ns | 3.4 ns | 3.5 ns |
 
-The slow corner at 0.5 V sets the decision time, as the pfet pair is weakest there. Against a previous decision on 20 mV, the 100 mV decision slows the next one only at ss -40 C and low common mode, by 2.2 ns at 0 V. The trip point that the decision bench finds at code 16 lies between -0.58 mV and +0.27 mV at every corner and common mode of the same run. About half a trim step of that is the imbalance of code 16 itself, where the xp bank holds 16 units and the xn bank 15.
+The slow corner at 0.5 V sets the decision time, as the pfet pair is weakest there. The trip point that the decision bench finds at code 16 lies between -0.76 mV and -0.28 mV at every corner and common mode of the same run. About half a trim step of that is the imbalance of code 16 itself, where the xp bank holds 16 units and the xn bank 15.
 
-The noise bench finds the integration window T in a transient run and integrates the .noise density of a replica of the input pair, biased at the comparator's own tail and drain voltages in the middle of that window, over a bandwidth of 1/(2T). The figure therefore stands for a white input density of 2 T vn², which transient benches reproduce with `trnoise(NA 50p 0 0)` in series with INP. The comparator averages that source over its own window, and a source of amplitude NA and point spacing NT has a white density of 2 NA² NT, so NA = vn (T/NT)^0.5. The largest NA over the common modes of a corner is used at that corner.
+### Noise bench
 
-| corner | T at 0 V, 0.1 V, 0.5 V | NA |
-|---|---|---|
-| tt 27 C | 0.62, 0.63, 1.15 ns | 0.59 mV |
-| ss -40 C | 1.24, 1.35, 7.78 ns | 0.86 mV |
-| ff 85 C | 0.38, 0.37, 0.49 ns | 0.59 mV |
+`belcap noise` is the command of the bench noise. It runs the comparator twice. A noise-free run makes a decision at zero input and one at either side of it by 0.5 mV, each one clock period after a decision on -100 mV (62.5 ns period, CLKC high for 42 ns, as in the decision bench). The difference lp - lm of these decisions gives the gain from the input to the latch nodes against time after the clock edge, and the readout is placed where that gain reaches 100. There the sign of lp - lm agreed with the final decision in all 100 noisy decisions of the check at tt and 0 V below, against 95 of 100 at a gain of 10, because the pair keeps adding signal after an early readout. Replicas of the kit devices, driven at the comparator's own node voltages and sized from the netlist under test, give the static drain current of the input pair, the tail and the four latch devices and the conductance of the four reset switches over the period. A .noise run of the pair and the tail at their bias in the middle of the integration gives the static figure, which is the pair's input noise over the integration window T (a noise bandwidth of 1/(2T)), and the ratio of each device's white drain current noise at 1 GHz to 2qI.
 
-The bench benches/trnoise_window.sp checks the conversion. Averaged over 4000 windows of 0.4 ns, a source of NA = 1 mV and NT = 50 ps gives 0.334 mV rms, against 0.342 mV from the sum of its linearly interpolated points. The bench benches/noise_counts.sp checks one point on the extracted comparator. At tt and 0.5 V it finds the trip point without noise, sets the input one noise sigma (0.1227 mV) above it, adds the trnoise source of NA = 0.59 mV and counts 200 decisions, one a period. `signoff sim signoff/frontend.toml noise_counts --corner tt --at vcmin=0.5` of 2026-12-24 counted 170 high, a fraction of 0.85, which stands for 1.04 sigma and so for an effective input noise of 0.118 mV against the bench figure of 0.123 mV. The binomial spread of 200 counts allows 0.107 mV to 0.131 mV. Noise of twice the figure would have given a fraction near 0.69, six standard errors away.
+The second run repeats the decision 40 times, each after a decision on -100 mV, with a white noise current across each device: 2qI times that ratio for the pair and the tail, 2qI for the latch devices, which start in weak inversion, and 4kTg for each reset switch while it conducts, which leaves kT/C on its node when the switch opens. Each source is a PWL current of independent normal points that follows the noise-free current or conductance at the same time after the edge. Points lie 100 ps apart from 4 ns before the edge, 10 ps apart from 0.6 ns before to 0.4 ns after the edge, where the latch nodes' switches open, and then a fiftieth of the window apart (10 ps to 50 ps) up to 0.5 ns past 1.25 times the readout time, where the sources stop. A point spacing D and amplitude A give a white density of 2 A² D, so A = (S/(2D))^0.5. The figure is the standard deviation of lp - lm at the readout over the gain. Flicker noise, the clock inverter, the output latch and the trim switches are left out.
+
+The bench benches/trnoise_window.sp checks that density on ngspice's trnoise source, which interpolates its normal points in the same way. Averaged over 4000 windows of 0.4 ns, a source of NA = 1 mV and NT = 50 ps gives 0.334 mV rms, against 0.342 mV from the sum of its linearly interpolated points. A test of belcap noise averages the PWL currents over a window of the coarse, fine and late spacings and finds the variance S/(2T) of a white density S within 8 %.
+
+The bench noise_counts checks one point by a second method. It finds the trip point without noise by bisection, sets the input 1 mV above it and counts the decisions of 100 noisy periods that come out high. `signoff sim signoff/frontend.toml noise_counts --corner tt --at vcmin=0` of 2026-12-26 counted 84 high, a fraction that stands for 0.99 sigma and so for an effective noise of 1.01 mV, against the row's figure of 1.02 mV at the same point. Two standard errors of 100 counts allow 0.74 mV to 1.37 mV. Noise of twice the figure would give a fraction near 0.69, four standard errors away.
 
 ## Input capacitance, kickback and power
 
-The figures below come from the extracted comparator, with wiring capacitance, trim code 16 and 10 fF on each output, in runs of 2026-12-25 at the three corners (`signoff sim signoff/frontend.toml BENCH --corner C -j 1`, signoff 1.6c). None of these figures is judged by a row of the specification.
+The figures below come from the extracted comparator, with wiring capacitance, trim code 16 and 10 fF on each output, in runs of 2026-12-26 at the three corners (`signoff sim signoff/frontend.toml BENCH --corner tt,ss_cold,ff_hot -j 2`, signoff 1.6c). None of these figures is judged by a row of the specification.
 
 ### Input capacitance
 
 The bench benches/input_capacitance.sp reads the capacitance of each input from an .ac run at 1 MHz, as -Im(I)/(2 pi f V) of the source that drives it, while the other input is held by an ideal source at the same voltage. The figure therefore includes the 3.4 fF of wiring between INP and INN. With CLKC low, the state in which the DAC moves and the top plates settle, the tail floats and the input pair is off. With CLKC high the operating point is the decided latch, which holds from the decision to the falling edge, and the pair conducts with both its drain and its source near VDD.
 
-Capacitance of INP (`signoff sim signoff/frontend.toml input_capacitance --corner C -j 1`):
+Capacitance of INP (`signoff sim signoff/frontend.toml input_capacitance --corner tt,ss_cold,ff_hot -j 2`):
 
 | input voltage | tt, CLKC low | ss, CLKC low | ff, CLKC low | tt, decided | ss, decided | ff, decided |
 |---|---|---|---|---|---|---|
 | 0.0 V | 52.2 fF | 54.2 fF | 52.7 fF | 195.4 fF | 190.6 fF | 197.1 fF |
-| 0.1 V | 53.0 fF | 55.2 fF | 52.5 fF | 192.8 fF | 181.4 fF | 195.8 fF |
-| 0.2 V | 54.0 fF | 56.3 fF | 52.9 fF | 188.5 fF | 159.7 fF | 193.9 fF |
+| 0.1 V | 53.0 fF | 55.2 fF | 52.5 fF | 192.8 fF | 181.4 fF | 195.7 fF |
+| 0.2 V | 54.0 fF | 56.3 fF | 52.9 fF | 188.5 fF | 159.7 fF | 193.8 fF |
 | 0.3 V | 55.0 fF | 57.5 fF | 53.5 fF | 180.1 fF | 121.2 fF | 191.0 fF |
-| 0.4 V | 56.1 fF | 58.8 fF | 54.2 fF | 163.8 fF | 84.9 fF | 186.3 fF |
-| 0.5 V | 57.3 fF | 60.3 fF | 55.1 fF | 136.7 fF | 68.6 fF | 178.1 fF |
-| 0.6 V | 58.6 fF | 62.0 fF | 56.1 fF | 104.6 fF | 65.5 fF | 163.8 fF |
-| 0.7 V | 60.0 fF | 63.8 fF | 57.1 fF | 80.9 fF | 66.3 fF | 141.9 fF |
-| 0.8 V | 61.6 fF | 65.9 fF | 58.3 fF | 69.9 fF | 66.0 fF | 115.2 fF |
-| 0.9 V | 63.4 fF | 68.3 fF | 59.7 fF | 66.8 fF | 68.3 fF | 92.1 fF |
-| 1.0 V | 65.4 fF | 71.1 fF | 61.2 fF | 66.5 fF | 71.0 fF | 78.0 fF |
+| 0.4 V | 56.1 fF | 58.8 fF | 54.2 fF | 163.8 fF | 84.8 fF | 186.2 fF |
+| 0.5 V | 57.3 fF | 60.3 fF | 55.1 fF | 136.7 fF | 68.6 fF | 177.9 fF |
+| 0.6 V | 58.6 fF | 62.0 fF | 56.0 fF | 104.5 fF | 64.6 fF | 163.6 fF |
+| 0.7 V | 60.0 fF | 63.8 fF | 57.1 fF | 80.9 fF | 64.5 fF | 141.5 fF |
+| 0.8 V | 61.6 fF | 65.9 fF | 58.3 fF | 69.9 fF | 66.1 fF | 114.5 fF |
+| 0.9 V | 63.4 fF | 68.3 fF | 59.7 fF | 66.5 fF | 68.3 fF | 92.7 fF |
+| 1.0 V | 65.4 fF | 71.1 fF | 61.2 fF | 66.4 fF | 71.0 fF | 76.4 fF |
 
-INN reads 0.36 fF more than INP at every point with CLKC low. With CLKC low the capacitance rises by 13.2 fF (tt), 17.0 fF (ss) and 8.7 fF (ff) from 0 V to 1 V, as the gate of the pair moves towards the potential of its well. At ss -40 C it passes the comparator's 70 fF share of the top-plate ledger above about 0.95 V, with 71.1 fF on INP and 71.5 fF on INN at 1.0 V. The trim capacitors sit on the integration nodes and are not part of these figures.
+INN reads 0.36 fF more than INP at every point with CLKC low. With CLKC low the capacitance rises by 13.2 fF (tt), 17.0 fF (ss) and 8.5 fF (ff) from 0 V to 1 V, as the gate of the pair moves towards the potential of its well. At ss -40 C it passes the comparator's 70 fF share of the top-plate ledger above about 0.95 V, with 71.1 fF on INP and 71.5 fF on INN at 1.0 V. The trim capacitors sit on the integration nodes and are not part of these figures.
 
 The same bench steps INP by 10 mV at 0.5 V through its ideal source and integrates the source current, less that of a run without the step. The step is made once with CLKC held low, once in the decided state, and once 3.9 ns after CLKC falls in a running clock, where the tail has not reached the leakage balance of the operating point.
 
 | corner | .ac, CLKC low | step, CLKC low | step in a running clock | .ac, decided | step, decided |
 |---|---|---|---|---|---|
-| tt 27 C | 57.27 fF | 57.41 fF | 57.12 fF | 136.68 fF | 135.09 fF |
-| ss -40 C | 60.31 fF | 60.38 fF | 59.76 fF | 68.56 fF | 68.17 fF |
-| ff 85 C | 55.10 fF | 55.30 fF | 55.31 fF | 178.06 fF | 177.52 fF |
+| tt 27 C | 57.27 fF | 57.41 fF | 57.11 fF | 136.68 fF | 135.08 fF |
+| ss -40 C | 60.31 fF | 60.38 fF | 59.74 fF | 68.56 fF | 68.17 fF |
+| ff 85 C | 55.09 fF | 55.30 fF | 55.31 fF | 177.90 fF | 177.35 fF |
 
-The two methods agree within 0.4 % with CLKC low and within 1.2 % in the decided state, where the step averages a capacitance that falls steeply about 0.5 V. The running clock changes the CLKC-low figure by at most 0.9 %. By hand, the gate area of one side (22.4 um²) at the 8.16 fF/um² of the pfet_01v8_lvt oxide (toxe 4.23 nm) gives 183 fF, and the extracted wiring of INP adds 15.3 fF, so 198 fF against the 195.4 fF of the decided state at tt and 0 V.
+The two methods agree within 0.4 % with CLKC low and within 1.2 % in the decided state, where the step averages a capacitance that falls steeply about 0.5 V. The running clock changes the CLKC-low figure by at most 1.0 %. By hand, the gate area of one side (22.4 um²) at the 8.16 fF/um² of the pfet_01v8_lvt oxide (toxe 4.23 nm) gives 183 fF, and the extracted wiring of INP adds 15.3 fF, so 198 fF against the 195.4 fF of the decided state at tt and 0 V.
 
 ### Kickback
 
-The bench benches/kickback.sp drives each input from an ideal source through 630 ohm, the resistance that gives the 2.37 pF of a side a time constant of 1.5 ns. It makes a decision on 100 mV and then one of the other sign on 1 mV, and integrates the current of each input source from the second rising edge of CLKC to its falling edge (evaluation) and on to the next rising edge (reset). Positive charge flows into the input. The common figure is the mean of the two inputs and the differential figure their difference (`signoff sim signoff/frontend.toml kickback --corner C -j 1`):
+The bench benches/kickback.sp drives each input from an ideal source through 630 ohm, the resistance that gives the 2.37 pF of a side a time constant of 1.5 ns. It makes a decision on 100 mV and then one of the other sign on 1 mV, and integrates the current of each input source from the second rising edge of CLKC to its falling edge (evaluation) and on to the next rising edge (reset). Positive charge flows into the input. The common figure is the mean of the two inputs and the differential figure their difference (`signoff sim signoff/frontend.toml kickback --corner tt,ss_cold,ff_hot -j 2`):
 
 | corner | common mode | common, evaluation | differential at +1 mV | differential at -1 mV | common, reset |
 |---|---|---|---|---|---|
-| tt 27 C | 0 V | -81.9 fC | 0.225 fC | -0.059 fC | 81.9 fC |
-| tt 27 C | 0.5 V | -18.5 fC | 0.148 fC | -0.010 fC | 18.5 fC |
-| ss -40 C | 0 V | -47.0 fC | 0.289 fC | -0.133 fC | 47.1 fC |
-| ss -40 C | 0.5 V | -6.9 fC | 0.070 fC | 0.056 fC | 6.8 fC |
-| ff 85 C | 0 V | -114.2 fC | 0.234 fC | -0.059 fC | 114.2 fC |
-| ff 85 C | 0.5 V | -43.8 fC | 0.209 fC | -0.063 fC | 43.8 fC |
+| tt 27 C | 0 V | -81.9 fC | 0.226 fC | -0.058 fC | 81.9 fC |
+| tt 27 C | 0.5 V | -18.5 fC | 0.149 fC | -0.010 fC | 18.5 fC |
+| ss -40 C | 0 V | -47.0 fC | 0.280 fC | -0.124 fC | 47.1 fC |
+| ss -40 C | 0.5 V | -6.9 fC | 0.069 fC | 0.059 fC | 6.8 fC |
+| ff 85 C | 0 V | -114.0 fC | 0.245 fC | -0.069 fC | 114.0 fC |
+| ff 85 C | 0.5 V | -43.7 fC | 0.238 fC | -0.091 fC | 43.6 fC |
 
-The charge is that of the pair's channel, which fills when the tail rises and empties when CLKC falls, so the reset returns what the evaluation took. On a floating top plate of 2.37 pF (tt) or 1.93 pF (ff 85 C) the common charge at 0 V raises both top plates by 35 mV or 59 mV during the evaluation. The differential charge stays below 0.3 fC, or 0.13 mV on 2.37 pF. The same charge flows with an ideal source in place of the 630 ohm (-81.90 fC common at tt and 0 V).
+The charge is that of the pair's channel, which fills when the tail rises and empties when CLKC falls, so the reset returns what the evaluation took. On a floating top plate of 2.37 pF (tt) or 1.93 pF (ff 85 C) the common charge at 0 V raises both top plates by 35 mV or 59 mV during the evaluation. The differential charge stays below 0.3 fC, or 0.13 mV on 2.37 pF. The same charge flowed with an ideal source in place of the 630 ohm on the first latch (-81.90 fC common at tt and 0 V, run of 2026-12-25).
 
-Both figures agree with the input capacitance bench. The common charge at 0.5 V less that at 0 V is the integral over 0 V to 0.5 V of the decided capacitance less the CLKC-low capacitance, 61.8 fC (tt), 39.2 fC (ss) and 68.8 fC (ff) from the table above, against 63.4, 40.2 and 70.3 fC measured. The part of the differential charge that changes with the sign of the input is 1 mV times the same difference of capacitance, 0.143 fC at tt and 0 V against 0.142 fC measured. At ss -40 C and 0 V it is 0.211 fC against 0.136 fC, and 0.08 fC of the differential charge has not returned by the next rising edge.
+Both figures agree with the input capacitance bench. The common charge at 0.5 V less that at 0 V is the integral over 0 V to 0.5 V of the decided capacitance less the CLKC-low capacitance, 61.8 fC (tt), 39.2 fC (ss) and 68.8 fC (ff) from the table above, against 63.4, 40.1 and 70.3 fC measured. The part of the differential charge that changes with the sign of the input is 1 mV times the same difference of capacitance, 0.143 fC at tt and 0 V against 0.142 fC measured. At ss -40 C and 0 V the capacitance gives 0.136 fC against 0.202 fC measured, and 0.055 fC of the differential charge has not returned by the next rising edge.
 
 ### Power
 
-The bench benches/comparator_power.sp runs two conversions of 16 periods at 1 MS/s, with CLKC high for 42 ns in periods 4 to 14 and low in periods 15 and 0 to 3, and integrates the VDD charge over the second one. The input is the residue of a conversion of a third of full scale, which changes sign at every decision while its magnitude halves from 333 mV and its common mode falls from 0.5 V. The static current is the mean over the four sampling periods (`signoff sim signoff/frontend.toml comparator_power --corner C -j 1`):
+The bench benches/comparator_power.sp runs two conversions of 16 periods at 1 MS/s, with CLKC high for 42 ns in periods 4 to 14 and low in periods 15 and 0 to 3, and integrates the VDD charge over the second one. The input is the residue of a conversion of a third of full scale, which changes sign at every decision while its magnitude halves from 333 mV and its common mode falls from 0.5 V. The static current is the mean over the four sampling periods (`signoff sim signoff/frontend.toml comparator_power --corner tt,ss_cold,ff_hot -j 2`):
 
 | corner | power | VDD charge a conversion | static current | first decision (0.5 V) | last decision (0 V) |
 |---|---|---|---|---|---|
-| tt 27 C | 5.27 uW | 5274 fC | 2.7 nA | 352 fC | 519 fC |
-| ss -40 C | 4.03 uW | 4032 fC | 0.05 nA | 220 fC | 404 fC |
-| ff 85 C | 6.96 uW | 6964 fC | 879 nA | 458 fC | 652 fC |
+| tt 27 C | 5.57 uW | 5572 fC | 2.7 nA | 378 fC | 544 fC |
+| ss -40 C | 4.27 uW | 4270 fC | 0.06 nA | 238 fC | 424 fC |
+| ff 85 C | 7.60 uW | 7596 fC | 879 nA | 514 fC | 691 fC |
 
-Every decision of every run followed the sign of its input. The comparator draws more than the 3 uW of its budget (the front-end description, section Budgets) at every corner. At ff 85 C the leakage adds 0.88 uW.
+Every decision at tt and ss -40 C followed the sign of its input. At ff 85 C the decision of period 13, on -0.65 mV at about 0.004 V common mode, came out high, because the trip point at code 16 lies 0.76 mV below zero there (section Figures). The comparator draws more than the 3 uW of its budget (the front-end description, section Budgets) at every corner, and the larger latch devices add about 6 % to 9 % to the first latch's figures. At ff 85 C the leakage adds 0.88 uW.
 
-The run log lists the charge of each period. At tt the 16 periods sum to 5273.9 fC, and 5273.9 fC times 1.0 V over 1 us is 5.274 uW, the printed figure. A decision at 0 V common mode draws 167 fC more than one at 0.5 V. The channel of the pair takes 127 fC of that, twice the difference of the common kickback at the two common modes (section Kickback), since its holes come from VDD through the tail. The operating point with CLKC low gives the same static current at ff 85 C (878.7 nA), but 6.9 nA at tt, where the floating tail finds another leakage balance than in the four sampling periods.
+The run log lists the charge of each period. At tt the 16 periods sum to 5572.4 fC, and 5572.4 fC times 1.0 V over 1 us is 5.572 uW, the printed figure. A decision at 0 V common mode draws 166 fC more than one at 0.5 V. The channel of the pair takes 127 fC of that, twice the difference of the common kickback at the two common modes (section Kickback), since its holes come from VDD through the tail.
 
 ## Trim
 
-The trim_step bench measures the trip point at codes 0, 15, 16 and 31. The half range is half the difference of the trip points at codes 0 and 31, and the step is the difference at codes 15 and 16. The figures below come from `signoff sim signoff/frontend.toml trim_step --corner C --at vcmin=0.5,0.1` on the extracted comparator of the same layout, run on 2026-12-24.
+The trim_step bench measures the trip point at codes 0, 15, 16 and 31. The half range is half the difference of the trip points at codes 0 and 31, and the step is the difference at codes 15 and 16. The figures below come from `signoff sim signoff/frontend.toml trim_step --corner tt,ss_cold,ff_hot --at vcmin=0.5,0.1 -j 2` on the extracted comparator, run on 2026-12-26.
 
 | corner | half range at 0.5 V | half range at 0.1 V | step at 0.5 V | step at 0.1 V |
 |---|---|---|---|---|
-| tt 27 C | 8.8 mV | 10.7 mV | 0.97 mV | 1.21 mV |
-| ss -40 C | 4.9 mV | 7.3 mV | 0.55 mV | 0.81 mV |
-| ff 85 C | 12.9 mV | 15.1 mV | 1.42 mV | 1.70 mV |
+| tt 27 C | 8.1 mV | 9.9 mV | 0.90 mV | 1.13 mV |
+| ss -40 C | 4.6 mV | 7.0 mV | 0.53 mV | 0.77 mV |
+| ff 85 C | 11.6 mV | 13.7 mV | 1.29 mV | 1.55 mV |
 
-The wiring on the integration nodes makes the trim about 30 % weaker than on the schematic (12.3 mV half range at tt and 0.5 V). The step stays under 2 mV at ff and 0.1 V.
+The wiring on the integration nodes and the sources of the latch pfets make the trim about a third weaker than the bank alone on the first latch's schematic (12.3 mV half range at tt and 0.5 V), and the larger latch pfets take about 8 % from the first layout's figures. The step stays under 2 mV at ff and 0.1 V.
 
 The step between codes 15 and 16, where bit 4 changes over, is 1.7 times the mean step over the whole code range at tt and 0.5 V (section Offset distributions). The bank is therefore not linear, and the residual after trim is largest for samples that trim near mid-code.
 
@@ -167,7 +171,7 @@ A threshold search makes its first comparison at an estimate of the threshold. I
 
 The run time of the bench and a comparison with a reference run of fixed time step are given in the comparator design study, section Trim run time.
 
-The figures below come from `signoff sim signoff/frontend.toml trim --corner C --samples 2 -j 2` on the extracted comparator, run at the three corners on 2026-12-25 with the cm_shift row added to a copy of signoff/frontend.toml.
+The figures below come from `signoff sim signoff/frontend.toml trim --corner C --samples 2 -j 2` on the extracted comparator of the first layout, whose latch pfets were 2 um by 0.35 um and latch nfets 1 um by 0.15 um, run at the three corners on 2026-12-25 with the cm_shift row added to a copy of signoff/frontend.toml.
 
 | corner | sample | code | residual at 0.5 V | at 0.25 V | at 0.1 V | at 0 V | shift |
 |---|---|---|---|---|---|---|---|
@@ -182,7 +186,7 @@ The shift is largest at 0 V in every sample and misses 0.45 mV by a factor of 16
 
 ### Offset distributions
 
-The figures below come from `signoff sim signoff/frontend.toml trim --corner C --samples 40 --out build/sim_trim40_C` on the extracted comparator, run at the three corners on 2026-12-24 (40 mismatch samples a corner, seeds 1 to 40). The same runs repeated on 2026-12-25 gave the same table to the last digit. `belcap offsets` writes the table from the runs and keeps the per-sample figures in doc/data/, and `make offsets-plot` draws the plot from those files. The coverage is the larger of |mean ± 3 sigma| of the untrimmed offset over the half range of each sample. The trim_range row holds it to 1 and reports the same figures for these runs. The step is the mean step over the code range at 0.5 V.
+The figures below come from `signoff sim signoff/frontend.toml trim --corner C --samples 40 --out build/sim_trim40_C` on the extracted comparator of the first layout (latch pfets of 2 um by 0.35 um), run at the three corners on 2026-12-24 (40 mismatch samples a corner, seeds 1 to 40). The same runs repeated on 2026-12-25 gave the same table to the last digit. `belcap offsets` writes the table from the runs and keeps the per-sample figures in doc/data/, and `make offsets-plot` draws the plot from those files. The coverage is the larger of |mean ± 3 sigma| of the untrimmed offset over the half range of each sample. The trim_range row holds it to 1 and reports the same figures for these runs. The step is the mean step over the code range at 0.5 V.
 
 | corner | samples | untrimmed mean, sigma | half range | step | 3-sigma coverage | worst residual at 0.5 V | residual at 0.1 V, sigma and worst | worst trimmed offset | samples within 1 mV | codes |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -196,29 +200,29 @@ Neither row is met. The trim at 0.5 V works as designed, and every sample whose 
 
 ### Why the offset moves with common mode
 
-The bench benches/offset_sensitivity.sp shifts the threshold (delvto, the parameter that carries the kit's mismatch) of one input pfet, one latch pfet and one latch nfet by 10 mV in turn and measures the shift of the trip point. On the schematic (`signoff sim signoff/frontend.toml offset_sensitivity --schematic --corner C --at vcmin=0.5,0.1`, 2026-12-24) the trip point moves by these fractions of the threshold shift:
+The bench benches/offset_sensitivity.sp shifts the threshold (delvto, the parameter that carries the kit's mismatch) of one input pfet, one latch pfet and one latch nfet by 10 mV in turn and measures the shift of the trip point. On the schematic (`signoff sim signoff/frontend.toml offset_sensitivity --schematic --corner tt,ss_cold,ff_hot --at vcmin=0.5,0.1 -j 2`, 2026-12-26) the trip point moves by these fractions of the threshold shift:
 
 | corner | input pfet, 0.5 V | input pfet, 0.1 V | latch pfet, 0.5 V | latch pfet, 0.1 V | latch nfet, 0.5 V | latch nfet, 0.1 V |
 |---|---|---|---|---|---|---|
-| tt 27 C | 0.887 | 0.853 | 0.145 | 0.423 | 0.003 | 0.008 |
-| ss -40 C | 0.919 | 0.900 | 0.102 | 0.223 | 0.000 | 0.000 |
-| ff 85 C | 0.861 | 0.796 | 0.196 | 0.710 | 0.039 | 0.111 |
+| tt 27 C | 0.887 | 0.854 | 0.145 | 0.385 | 0.003 | 0.005 |
+| ss -40 C | 0.919 | 0.900 | 0.103 | 0.211 | 0.000 | 0.000 |
+| ff 85 C | 0.862 | 0.810 | 0.192 | 0.644 | 0.039 | 0.083 |
 
-A latch pfet (2 um by 0.35 um, source on its integration node) starts to charge its latch node once the integration node passes its threshold. Its threshold mismatch is therefore divided by the gain that the pair has built up by then, which is roughly gm/I of the pair times the swing of the integration node. At 0.1 V common mode the tail node sits only about 0.55 V to 0.8 V above ground, and the integration node has to rise to 0.45 V to 0.75 V before the latch engages, so the pair ends the integration with less than 0.1 V across it, in triode, at a low gm/I. The bench benches/latch_headroom.sp reads the node voltages and gm/I of an input pfet at the moment lp passes 0.1 V, with 1 mV at the input (`signoff sim signoff/frontend.toml latch_headroom --schematic --corner C --at vcmin=0.5,0.1`, 2026-12-25):
+A latch pfet (8 um by 0.35 um, source on its integration node) starts to charge its latch node once the integration node passes its threshold. Its threshold mismatch is therefore divided by the gain that the pair has built up by then, which is roughly gm/I of the pair times the swing of the integration node. At 0.1 V common mode the tail node sits only about 0.5 V to 0.8 V above ground, and the integration node has to rise to 0.4 V to 0.75 V before the latch engages, so the pair ends the integration with about 0.1 V across it, in triode, at a low gm/I. The bench benches/latch_headroom.sp reads the node voltages and gm/I of an input pfet at the moment lp passes 0.1 V, with 1 mV at the input (`signoff sim signoff/frontend.toml latch_headroom --schematic --corner tt,ss_cold,ff_hot --at vcmin=0.5,0.1 -j 2`, 2026-12-26):
 
 | corner | common mode | integration node | tail | across the pair | gm/I of the pair |
 |---|---|---|---|---|---|
-| tt 27 C | 0.5 V | 0.567 V | 0.887 V | 0.319 V | 13.1 /V |
-| tt 27 C | 0.1 V | 0.602 V | 0.668 V | 0.066 V | 7.5 /V |
-| ss -40 C | 0.5 V | 0.646 V | 0.983 V | 0.337 V | 19.4 /V |
-| ss -40 C | 0.1 V | 0.749 V | 0.803 V | 0.054 V | 11.8 /V |
-| ff 85 C | 0.5 V | 0.450 V | 0.768 V | 0.318 V | 9.8 /V |
-| ff 85 C | 0.1 V | 0.456 V | 0.539 V | 0.083 V | 5.7 /V |
+| tt 27 C | 0.5 V | 0.532 V | 0.885 V | 0.353 V | 13.1 /V |
+| tt 27 C | 0.1 V | 0.566 V | 0.654 V | 0.088 V | 8.2 /V |
+| ss -40 C | 0.5 V | 0.629 V | 0.982 V | 0.353 V | 19.3 /V |
+| ss -40 C | 0.1 V | 0.722 V | 0.794 V | 0.072 V | 12.8 /V |
+| ff 85 C | 0.5 V | 0.403 V | 0.765 V | 0.362 V | 9.8 /V |
+| ff 85 C | 0.1 V | 0.414 V | 0.522 V | 0.108 V | 6.2 /V |
 
 Every gm/I lies below the weak-inversion bound 1/(n UT), about 30 /V at 27 C and 38 /V at -40 C for n of 1.3, as it must.
 
 The input pfet sensitivity stays near 0.9 at both common modes, so the part of the offset that comes from the pair moves little, while the part that comes from the latch pfets changes.
 
-The kit's threshold mismatch for pfet_01v8_lvt is 10.89 mV um, which gives 2.30 mV for each 22.4 um² side of the pair and 13.0 mV for each latch pfet, and √2 times that for the difference of two devices. By hand, the offset sigma at tt and 0.5 V is then ((0.887 × 3.25)² + (0.145 × 18.4)²)^0.5 = 3.9 mV, against 3.83 mV in the extracted Monte Carlo. The shift between the two common modes is (0.423 - 0.145) × 18.4 = 5.1 mV rms, and the 23 % stronger trim at 0.1 V adds about 0.9 mV, against 6.6 mV of residual sigma at 0.1 V in the Monte Carlo. At ff the same sum gives 4.6 mV and 9.5 mV against 4.94 mV and 10.9 mV, and at ss 3.5 mV and 2.8 mV against 3.31 mV and 3.56 mV. The extracted latch nodes carry wiring that the schematic lacks, which makes the measured shifts somewhat larger. The input pfet sensitivity of about 0.9, against 1 for a shift of the gate voltage itself, is the check on the bench's sense and scale.
+The kit's threshold mismatch for pfet_01v8_lvt is 10.89 mV um, which gives 2.30 mV for each 22.4 um² side of the pair and 6.51 mV for each latch pfet, and √2 times that for the difference of two devices (3.25 mV and 9.20 mV). By hand, the offset sigma at tt and 0.5 V is then ((0.887 × 3.25)² + (0.145 × 9.20)²)^0.5 = 3.2 mV, and the shift between the two common modes is (0.385 - 0.145) × 9.20 = 2.2 mV rms. At ff the shift is (0.644 - 0.192) × 9.20 = 4.2 mV and at ss (0.211 - 0.103) × 9.20 = 1.0 mV. The same sum for the first latch, whose 2 um pfets differ by 18.4 mV, gave 3.9 mV at tt and 0.5 V against 3.83 mV in its extracted Monte Carlo (section Offset distributions), 4.6 mV at ff against 4.94 mV and 3.5 mV at ss against 3.31 mV, and shifts of 5.1, 9.5 and 2.8 mV against residual sigmas of 6.6, 10.9 and 3.56 mV at 0.1 V. The extracted latch nodes carry wiring that the schematic lacks, which makes the measured shifts somewhat larger. The input pfet sensitivity of about 0.9, against 1 for a shift of the gate voltage itself, is the check on the bench's sense and scale.
 
 The attempts to reduce this shift by sizing and bias, and what the offset_trimmed and trim_range rows need instead, are described in the comparator design study, sections Design attempts and Conclusion.

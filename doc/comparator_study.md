@@ -99,9 +99,9 @@ The preamp_noise bench refers three parts of the noise to the input at the latch
 | ss -40 C | 0.393 mV | 0.306 mV | 0.235 mV | 0.074 mV | 2.04 | 16.9 ns | 28.1 fF |
 | ff 85 C | 0.398 mV | 0.336 mV | 0.186 mV | 0.104 mV | 3.20 | 17.3 ns | 27.8 fF |
 
-The common mode changes the noise by less than 6 %, since the latch sees the preamplifier outputs and not the inputs. The reset part is 25 % to 37 % of the noise power. Referred to the input it is the square root of 2kTC divided by gm T, so it grows with the output capacitance, and the outputs carry no capacitance beyond their own and that of the switches. The noise is two to five times that of the first design (0.069 mV to 0.205 mV on its extracted layout) and stays within the row with about 20 % margin on the schematic.
+The common mode changes the noise by less than 6 %, since the latch sees the preamplifier outputs and not the inputs. The reset part is 25 % to 37 % of the noise power. Referred to the input it is the square root of 2kTC divided by gm T, so it grows with the output capacitance, and the outputs carry no capacitance beyond their own and that of the switches. The noise is two to five times the static figure of the first design, which holds its input pair alone (0.071 mV to 0.217 mV on its extracted layout), and stays within the row with about 20 % margin on the schematic. The first design's own figure with every device's noise reaches 1.02 mV at 0 V common mode (comparator datasheet, section Figures).
 
-The bench preamp_noise_counts checks one point (tt, 0.5 V, `--at vcmin=0.5`). It finds the trip point without noise, sets the input one vn above it, adds trnoise sources sized from the three parts (the latch part as drain current noise of one latch input device, gm times its gate noise) and counts 256 decisions. It counted 209 high, a fraction of 0.816, against Phi(1) = 0.841, or 0.846 after the loss of the linear interpolation between trnoise points. The fraction stands for 0.42 mV of effective noise, and two standard errors of 256 counts allow 0.35 mV to 0.52 mV. Noise of twice the figure would give a fraction near 0.69, six standard errors away. As for the first design, the counts check the window and the referral to the input, not the .noise densities.
+The bench preamp_noise_counts checks one point (tt, 0.5 V, `--at vcmin=0.5`). It finds the trip point without noise, sets the input one vn above it, adds trnoise sources sized from the three parts (the latch part as drain current noise of one latch input device, gm times its gate noise) and counts 256 decisions. It counted 209 high, a fraction of 0.816, against Phi(1) = 0.841, or 0.846 after the loss of the linear interpolation between trnoise points. The fraction stands for 0.42 mV of effective noise, and two standard errors of 256 counts allow 0.35 mV to 0.52 mV. Noise of twice the figure would give a fraction near 0.69, six standard errors away. The counts check the window and the referral to the input, not the .noise densities.
 
 The load benches follow those of the first design (comparator datasheet, sections Input capacitance, Kickback and Power), with the pump settled first. Because the input pair conducts in both phases, the input capacitance hardly depends on the clock.
 

@@ -19,4 +19,4 @@ signoff sim signoff/frontend.toml offset_sensitivity --schematic --corner ff_hot
 signoff sim signoff/frontend.toml decision --schematic --corner ss_cold --at vcmin=0.5 --at vod=0.00088
 ```
 
-The shift of the trip point between the two common modes is |sens_mlp1 at 0.1 V - sens_mlp1 at 0.5 V| times the sigma of the threshold difference of the latch pair: 18.4 mV for the drawn 2 um by 0.35 um pfets and 6.5 mV for 8 um by 0.7 um (the comparator datasheet, section Trim, gives the kit's figure). Only the schematic changes, so the layout of a patched copy no longer matches it and its extracted benches do not apply.
+The shift of the trip point between the two common modes is |sens_mlp1 at 0.1 V - sens_mlp1 at 0.5 V| times the sigma of the threshold difference of the latch pair: 18.4 mV for the 2 um by 0.35 um pfets against which the attempts were measured, 9.2 mV for the drawn 8 um by 0.35 um and 6.5 mV for 8 um by 0.7 um (the comparator datasheet, section Trim, gives the kit's figure). Only the schematic changes, so the layout of a patched copy no longer matches it and its extracted benches do not apply.
