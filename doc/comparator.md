@@ -58,7 +58,7 @@ Each figure comes from 40 noisy decisions, so its own spread is about 11 %.
 
 The row misses at 0 V and 0.1 V common mode, and it stands in signoff/pending. At low common mode the tail node sits only a few tenths of a volt above the input, so the pair leaves saturation while the integration nodes climb to the threshold of the latch pfets, and xp and xn are then drawn together through the pair towards the tail node. The difference on xp and xn has fallen again by the time the latch pfets take it over, so the kT/C that the reset switches leave on lp and lm and the noise of the latch devices, which enter at the gate-source voltage of the latch pfets, are divided by a gain near 1. The static figure in the last column holds the input pair alone.
 
-Decision time at 0.88 mV overdrive about the trip point, after a decision on 100 mV of the other sign, the worse of the two signs (signoff row decision, at most 40 ns; `signoff sim signoff/frontend.toml decision --corner tt,ss_cold,ff_hot -j 2` of 2026-12-26):
+Decision time at 0.88 mV overdrive about the trip point, after a decision on 100 mV of the other sign, the worse of the two signs, with a CLKC edge of 0.1 ns (signoff row decision, at most 40 ns; `signoff sim signoff/frontend.toml decision --corner tt,ss_cold,ff_hot -j 2` of 2026-12-26). A slower CLKC edge, such as that of kit inverters at ss -40 C, lengthens the decision.
 
 | corner | 0 V | 0.1 V | 0.2 V | 0.3 V | 0.4 V | 0.5 V |
 |---|---|---|---|---|---|---|

@@ -144,7 +144,7 @@ During a conversion the input common mode falls from 0.5 V at the first decision
 The operating point of the preamplifier must not move with the input common mode at any corner. The pair must be in saturation at 0 V input, where its source sits only Vsg above the input, and the tail must be in saturation at 0.5 V, where its drain sits at 0.5 V + Vsg. Loads, where there are any, must stay out of triode. The Vsg of a pfet_01v8_lvt at a fraction of a microamp spreads by about 0.4 V between ss -40 C and ff 85 C, which leaves little room at 1.0 V. The design meets this as follows:
 
 - The bodies of the input pair are tied to VDD.
-- The tail and the well of the pair run from a 1.4 V to 1.7 V supply made by a charge pump inside the cell. The pump settles in one to three conversions, keeps every device within 1.8 V, and its ripple, which is common mode, moves the trip point by at most 5.5 uV.
+- The tail and the well of the pair run from a supply made by a charge pump inside the cell. Its figures in the comparator design study hold under continuous clocking, and under the conversion timing, where CLKC runs only in periods 4 to 13 (section Timing), the boost settles lower at every corner. At ss -40 C the decisions are wrong until the fifth conversion after power-up. The pump keeps every device within 1.8 V, and its ripple, which is common mode, moves the trip point by at most 5.5 uV.
 - The tail is cascoded, which holds the pair current within 0.4 % over the common-mode range.
 - The preamplifier has no loads. Its outputs are cleared to VSS while CLKC is low, so it integrates from zero in each evaluation.
 - Isolation switches between the preamplifier and the latch are open while CLKC is low, with the latch inputs held at VSS, and the latch is reset at once when CLKC falls. Without them the reset of the latch kicks the preamplifier outputs below ground.
