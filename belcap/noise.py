@@ -12,15 +12,12 @@ import dataclasses
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from belcap import post
-from belcap.arguments import Parser, UsageError
+from belcap import ngspice, post
+from belcap.arguments import Parser, UsageError, run_paths
 from belcap.parsing import NUMBER, parse_number
 
 GENERATOR = "belcap noise"
@@ -421,22 +418,8 @@ def noisy_deck(header, netlist, profiles, sized, window, settings, level):
 
 # run
 
-def ngspice_path():
-    path = shutil.which("ngspice")
-    if path is None:
-        raise NoiseError("ngspice is not on PATH")
-    return path
-
-
 def run_ngspice(folder, name):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log, messages = folder / f"{name}.log", folder / f"{name}.messages"
-    with open(log, "w") as output, open(messages, "w") as errors:
-        result = subprocess.run([ngspice_path(), "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                stdout=output, stderr=errors)
-    text, notes = log.read_text(errors="replace"), messages.read_text(errors="replace")
-    if result.returncode != 0:
-        raise NoiseError(f"ngspice exited {result.returncode} in {folder}; see {log} and {messages}")
+    text, notes = ngspice.run(folder, f"{name}.sp", folder / f"{name}.log", folder / f"{name}.messages", NoiseError)
     if trouble := ERROR_LINE.search(notes) or ERROR_LINE.search(text):
         raise NoiseError(f"ngspice: {trouble.group(0).strip()}")
     if not re.search(rf"^{name}_end\s*$", text, re.MULTILINE):
@@ -447,10 +430,10 @@ def run_ngspice(folder, name):
 # figures
 
 def read_value(log, name):
-    matches = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.MULTILINE)
-    if len(matches) != 1:
-        raise NoiseError(f"expected one line '{name} = value' in the run log, found {len(matches)}")
-    return parse_number(matches[0], NoiseError, name)
+    try:
+        return post.read_value(log, name)
+    except post.BenchError as error:
+        raise NoiseError(str(error)) from error
 
 
 def read_table(path, columns):
@@ -612,22 +595,18 @@ def format_value(name, value):
 
 def main(argv=None):
     parser = Parser(prog="belcap noise", description=__doc__)
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, seed and corner (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help=f"netlist holding {CELL} (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_run_options(CELL)
     parser.add_argument("--trials", type=int, default=TRIALS, help="noisy decisions")
     parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1), help="seed of the noise points")
     parser.add_argument("--offset-mv", type=float, default=None,
                         help="set the input this far above the trip point and count the decisions that come out high")
     try:
         args = parser.parse_args(argv)
-        for value, option in ((args.header, "--header"), (args.netlist, "--netlist"), (args.dir, "--dir")):
-            if not value:
-                raise UsageError(f"{option} is not given and its SIGNOFF_ variable is not set")
+        header, netlist, folder = run_paths(args)
         if args.trials < 10:
             raise UsageError(f"--trials {args.trials} is fewer than 10")
         offset = None if args.offset_mv is None else args.offset_mv * 1e-3
-        values = noise(Path(args.header), Path(args.netlist), Path(args.dir), Settings(args.trials, args.seed, offset))
+        values = noise(header, netlist, folder, Settings(args.trials, args.seed, offset))
     except UsageError as error:
         print(f"belcap noise: {error}", file=sys.stderr)
         return 2

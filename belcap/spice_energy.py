@@ -4,7 +4,6 @@ import dataclasses
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from belcap import energy, engine
+from belcap import energy, engine, ngspice
 from belcap import scheme as schemes
 
 GENERATOR = "belcap energy --spice"
@@ -420,13 +419,6 @@ def top_deviation(record, conversions):
 
 # runs
 
-def ngspice_path():
-    path = shutil.which("ngspice")
-    if path is None:
-        raise SpiceEnergyError("ngspice is not on PATH")
-    return path
-
-
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -446,7 +438,7 @@ def fresh_folder(folder):
 def run_ngspice(folder):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run([ngspice_path(), "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+        result = subprocess.run([ngspice.path(SpiceEnergyError), "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=RUN_TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise SpiceEnergyError(f"ngspice did not finish within {RUN_TIMEOUT_S} s in {folder}") from None
@@ -556,7 +548,7 @@ def main(names, rows, unit_ff=None, work="build/spice_energy", out=print, err=No
         return 2
     try:
         root = pdk_root()
-        ngspice_path()
+        ngspice.path(SpiceEnergyError)
         if not UNIT_NETLIST.is_file():
             raise SpiceEnergyError(f"missing unit netlist {UNIT_NETLIST}")
         work = Path(work)

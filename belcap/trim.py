@@ -2,14 +2,11 @@
 
 import dataclasses
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
-from belcap.arguments import Parser, UsageError
+from belcap import ngspice
+from belcap.arguments import Parser, UsageError, run_paths
 from belcap.parsing import NUMBER, parse_number
 
 GENERATOR = "belcap trim"
@@ -543,24 +540,8 @@ def deck(header, netlist, settings=Settings()):
 
 # run
 
-def ngspice_path():
-    path = shutil.which("ngspice")
-    if path is None:
-        raise TrimError("ngspice is not on PATH")
-    return path
-
-
 def run_ngspice(folder):
-    """Output and messages of the run; they go to two files, as the stop messages would split output lines."""
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log, messages = folder / LOG_NAME, folder / MESSAGES_NAME
-    with open(log, "w") as output, open(messages, "w") as errors:
-        result = subprocess.run([ngspice_path(), "-b", DECK_NAME], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                stdout=output, stderr=errors)
-    text, notes = log.read_text(errors="replace"), messages.read_text(errors="replace")
-    if result.returncode != 0:
-        raise TrimError(f"ngspice exited {result.returncode} in {folder}; see {log} and {messages}")
-    return text, notes
+    return ngspice.run(folder, DECK_NAME, folder / LOG_NAME, folder / MESSAGES_NAME, TrimError)
 
 
 # log
@@ -766,24 +747,20 @@ def format_value(name, value):
 
 def main(argv=None):
     parser = Parser(prog="belcap trim", description=__doc__)
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, seed and corner (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help=f"netlist holding {CELL} (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_run_options(CELL)
     parser.add_argument("--steps", type=int, default=STEPS_PER_DECISION, help="time steps in the delay of a clear decision")
     parser.add_argument("--settle-node", default="", help=f"node that every comparison starts from settled, after {1e6 * SETTLE_TIME:g} us of "
                                                           "clocking (a supply that a charge pump makes from CLKC, such as xdut.boost); "
                                                           "empty for none")
     try:
         args = parser.parse_args(argv)
-        for value, option in ((args.header, "--header"), (args.netlist, "--netlist"), (args.dir, "--dir")):
-            if not value:
-                raise UsageError(f"{option} is not given and its SIGNOFF_ variable is not set")
+        header, netlist, folder = run_paths(args)
         if args.steps < 10:
             raise UsageError(f"--steps {args.steps} is fewer than 10 time steps for a decision")
         if args.settle_node and not NODE.fullmatch(args.settle_node):
             raise UsageError(f"--settle-node '{args.settle_node}' is not a node name")
         settings = Settings(steps_per_decision=args.steps, settle_node=args.settle_node or None)
-        values = trim(Path(args.header), Path(args.netlist), Path(args.dir), settings)
+        values = trim(header, netlist, folder, settings)
     except UsageError as error:
         print(f"belcap trim: {error}", file=sys.stderr)
         return 2
