@@ -198,6 +198,8 @@ The figures below come from `signoff sim signoff/frontend.toml trim --corner C -
 
 Neither row is met. The trim at 0.5 V works as designed, and every sample whose untrimmed offset lies within the half range ends within 0.41 mV at tt and 0.59 mV at ff. The half range is too small at every corner, however, and the residual at 0.1 V common mode spreads with a sigma of 3.6 mV to 10.9 mV, so that only 2 to 8 samples of 40 end within 1 mV at both common modes.
 
+The signoff run of 2026-12-26 (.ci/run on a fresh clone, `signoff run signoff/frontend.toml`) ran the same 40 samples a corner on the latch of 8 um pfets. The worst trimmed offset is 8.36 mV at tt and 13.86 mV at ff, the worst shift 17.5 mV and 26.0 mV, and the 3-sigma coverage 1.21 and 0.89. At ss -40 C four samples (20, 30, 35 and 39) give no trip point within 80 mV to 150 mV of their estimate at a low common mode, and the other 36 reach 44.8 mV. At ss -40 C the reset nfets of 0.42 um by 0.15 um do not clear the integration and latch nodes within the 20.5 ns of reset after a decision. The winning latch node is held up through its latch pfet by its integration node, which drains through the same small switch together with the tail, so that on sample 20 at 0 V and code 15 lp still sits at 0.14 V, xp at 0.21 V and xn at 0.29 V at the next edge, and a decision on -100 mV after one on +100 mV comes out high. With reset nfets of 1.68 um in the same netlist every node is cleared 7 ns before the edge and the decision follows its input down to -20 mV.
+
 ### Why the offset moves with common mode
 
 The bench benches/offset_sensitivity.sp shifts the threshold (delvto, the parameter that carries the kit's mismatch) of one input pfet, one latch pfet and one latch nfet by 10 mV in turn and measures the shift of the trip point. On the schematic (`signoff sim signoff/frontend.toml offset_sensitivity --schematic --corner tt,ss_cold,ff_hot --at vcmin=0.5,0.1 -j 2`, 2026-12-26) the trip point moves by these fractions of the threshold shift:
