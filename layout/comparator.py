@@ -170,13 +170,13 @@ def riser(canvas, x, y1, y2):
     stack(canvas, x, y2)
 
 
-def resets(canvas, integration_x, latch_x, vss):
+def resets(canvas, integration_x, latch_x, vss, device="small_nfet"):
     """Resets of the integration node and the latch node of one side; returns the end of the xp row and of the
     clock gate."""
     own = LATCH_Y[0]
 
     # reset of the integration node
-    reset = nfet(canvas, "small_nfet", integration_x)
+    reset = nfet(canvas, device, integration_x)
     to_rail(canvas, reset.right, vss)
     gate_via(canvas, reset, integration_x + 0.45)
     stack(canvas, integration_x + 0.45, GATE_Y)
@@ -185,7 +185,7 @@ def resets(canvas, integration_x, latch_x, vss):
     xp_end = reset.left.x
 
     # reset of the latch node
-    reset = nfet(canvas, "small_nfet", latch_x)
+    reset = nfet(canvas, device, latch_x)
     to_rail(canvas, reset.right, vss)
     gate_via(canvas, reset, latch_x + 0.45)
     stack(canvas, latch_x + 0.45, GATE_Y)
@@ -225,7 +225,7 @@ def band_half(canvas):
     own, other = LATCH_Y
     ends = {}
 
-    xp_end, ends["clock"] = resets(canvas, RESET_X, RESET_L, BAND_VSS)
+    xp_end, ends["clock"] = resets(canvas, RESET_X, RESET_L, BAND_VSS, "reset_nfet")
 
     # latch pair, xp on both outer pfet strips and the nfet's drain under the middle one
     upper, lower = pfet(canvas, "latch_pfet", LATCH), nfet(canvas, "latch_nfet", LATCH - LATCH_NFET)

@@ -62,22 +62,22 @@ C {lab_pin.sym} 700 -120 0 0 {name=l34 lab=lm}
 C {lab_pin.sym} 740 -90 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 740 -120 0 1 {name=l36 lab=VSS}
 T {reset} 900 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -260 0 0 {name=MRXP W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -260 0 0 {name=MRXP W=1.68 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -290 0 1 {name=l37 lab=xp}
 C {lab_pin.sym} 880 -260 0 0 {name=l38 lab=clkb}
 C {lab_pin.sym} 920 -230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 920 -260 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 -260 0 0 {name=MRXN W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -260 0 0 {name=MRXN W=1.68 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 -290 0 1 {name=l41 lab=xn}
 C {lab_pin.sym} 1000 -260 0 0 {name=l42 lab=clkb}
 C {lab_pin.sym} 1040 -230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1040 -260 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -120 0 0 {name=MRLM W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -120 0 0 {name=MRLM W=1.68 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -150 0 1 {name=l45 lab=lm}
 C {lab_pin.sym} 880 -120 0 0 {name=l46 lab=clkb}
 C {lab_pin.sym} 920 -90 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 920 -120 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 -120 0 0 {name=MRLP W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -120 0 0 {name=MRLP W=1.68 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 -150 0 1 {name=l49 lab=lp}
 C {lab_pin.sym} 1000 -120 0 0 {name=l50 lab=clkb}
 C {lab_pin.sym} 1040 -90 0 1 {name=l51 lab=VSS}

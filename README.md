@@ -8,7 +8,7 @@ The front-end description (doc/frontend.md) gives the front end as it is to be b
 
 | cell | state |
 |---|---|
-| comparator | drawn as a Strong-Arm latch with a 5-bit trim bank; DRC, LVS, extraction and the decision row pass at the three corners; the noise row misses at 0 V and 0.1 V common mode at tt and ff (comparator datasheet, section Figures); offset_trimmed and trim_range miss at every corner, because the offset moves with the input common mode (comparator datasheet, section Trim) |
+| comparator | drawn as a Strong-Arm latch with a 5-bit trim bank; DRC, LVS, extraction and the decision row pass at the three corners; the noise row misses at 0 V common mode at tt and ff and at 0.1 V at ff (comparator datasheet, section Figures); offset_trimmed and trim_range miss at every corner, because the offset moves with the input common mode (comparator datasheet, section Trim) |
 | comparator_preamp, with cmp_preamp, cmp_bias, cmp_pump, cmp_delay | the comparator with a preamplifier, generated on the schematic (xschem/preamp/) and laid out whole from its four laid-out cells; every one passes DRC, LVS and extraction; it meets the common-mode shift on the schematic, and the rows are still judged on the first design (comparator design study, section Comparator with a preamplifier) |
 | dac_array, dac_drivers, sample_switch, connect_switch, frontend | not drawn |
 

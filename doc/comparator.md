@@ -21,7 +21,7 @@ The comparator is a Strong-Arm latch with a pfet input pair, followed by an SR l
 | tail MT | pfet_01v8_lvt | 8 / 0.35, 2 fingers | gate at the inverted clock |
 | latch pfets MLP1, MLP2 | pfet_01v8_lvt | 8 / 0.35, 2 fingers | sources on xp and xn |
 | latch nfets MLN1, MLN2 | nfet_01v8_lvt | 2 / 0.15 | |
-| reset nfets | nfet_01v8 | 0.42 / 0.15 | on xp, xn, lp, lm |
+| reset nfets | nfet_01v8 | 1.68 / 0.15 | on xp, xn, lp, lm |
 | clock inverter | pfet_01v8, nfet_01v8 | 1.68 / 0.15, 0.84 / 0.15, 2 fingers each | drawn as two mirrored halves |
 | SR latch, two NOR2 | pfet_01v8, nfet_01v8 | 1.26 / 0.15, 0.42 / 0.15 | |
 | trim capacitors | nfet_01v8 | 1.68 / 0.15 a unit | 1, 2, 4, 8 and 16 units a bit on each node |
@@ -38,7 +38,7 @@ The cell measures 33.1 um by 54.8 um. The input pair sits at the top in two rows
 
 The latch, reset devices, clock inverter and output latch form one band below the tail, mirrored about the centre line. Each latch nfet sits under the drain of its two-finger pfet, so that one met2 riser joins them to the node's own lane, and the two source strips of the pfet meet on the integration node's met3 line. The latch nodes cross the band on two met3 lanes, and so do the outputs. Each half keeps its own node on the upper lane and the other side's node on the lower lane, and the two wires change lanes on the centre line, where lp and OUTN stay on met3 and lm and OUTP bridge over them on met4. The clock inverter is split into two mirrored halves whose drains drive the reset gates of their own half, and the halves of clkb meet only through the gate of the tail device, so no clkb wire runs under the lane crossing. The two trim banks sit side by side under the band as exact mirror images, each with a row and two columns of dummy units and its own substrate ring, and the five trim inverters are placed between and below them. CLKC enters on met2 on the centre line between the banks. Every device group is enclosed by a tap ring of its own well or substrate.
 
-The latch nodes carry only 8.0 fF of wiring, so their coupling must match closely. The extracted wiring capacitances are 39.23 fF and 39.21 fF on xp and xn and 7.967 fF and 7.957 fF on lm and lp, and clkb couples 0.383 fF to lm and 0.395 fF to lp (extraction of the signoff run of 2026-12-26). The unequal clkb coupling of the first layout and its effect on the trip point are described in the comparator design study, section First version.
+The latch nodes carry only 8.2 fF of wiring, so their coupling must match closely. The extracted wiring capacitances are 39.70 fF and 39.69 fF on xp and xn and 8.236 fF and 8.226 fF on lm and lp, and clkb couples 0.401 fF to lm and 0.413 fF to lp (extraction of `signoff run signoff/frontend.toml --only drc,lvs,pex` of 2026-12-26). The unequal clkb coupling of the first layout and its effect on the trip point are described in the comparator design study, section First version.
 
 Devices come from Magic's generators (layout/comparator_devices.tcl), and placement and wiring are done by klayout.db (layout/comparator.py). `make layout` writes build/gds/comparator.gds.
 
@@ -50,33 +50,33 @@ Input-referred rms noise of the whole comparator (signoff row noise, at most 0.5
 
 | corner | 0 V | 0.1 V | 0.5 V | static figure, 0 V to 0.5 V |
 |---|---|---|---|---|
-| tt 27 C | 1.02 mV | 0.51 mV | 0.22 mV | 0.144 to 0.130 mV |
-| ss -40 C | 0.49 mV | 0.23 mV | 0.11 mV | 0.083 to 0.071 mV |
-| ff 85 C | 0.99 mV | 0.88 mV | 0.35 mV | 0.217 to 0.205 mV |
+| tt 27 C | 0.86 mV | 0.49 mV | 0.14 mV | 0.139 to 0.127 mV |
+| ss -40 C | 0.41 mV | 0.22 mV | 0.10 mV | 0.087 to 0.069 mV |
+| ff 85 C | 1.24 mV | 0.77 mV | 0.27 mV | 0.212 to 0.198 mV |
 
 Each figure comes from 40 noisy decisions, so its own spread is about 11 %.
 
-The row misses at 0 V and 0.1 V common mode, and it stands in signoff/pending. At low common mode the tail node sits only a few tenths of a volt above the input, so the pair leaves saturation while the integration nodes climb to the threshold of the latch pfets, and xp and xn are then drawn together through the pair towards the tail node. The difference on xp and xn has fallen again by the time the latch pfets take it over, so the kT/C that the reset switches leave on lp and lm and the noise of the latch devices, which enter at the gate-source voltage of the latch pfets, are divided by a gain near 1. The static figure in the last column holds the input pair alone.
+The row misses at 0 V at tt and ff and at 0.1 V at ff, and it stands in signoff/pending. At tt and 0.1 V it is met by a margin within the spread of the figure. At low common mode the tail node sits only a few tenths of a volt above the input, so the pair leaves saturation while the integration nodes climb to the threshold of the latch pfets, and xp and xn are then drawn together through the pair towards the tail node. The difference on xp and xn has fallen again by the time the latch pfets take it over, so the kT/C that the reset switches leave on lp and lm and the noise of the latch devices, which enter at the gate-source voltage of the latch pfets, are divided by a gain near 1. The static figure in the last column holds the input pair alone.
 
 Decision time at 0.88 mV overdrive about the trip point, after a decision on 100 mV of the other sign, the worse of the two signs, with a CLKC edge of 0.1 ns (signoff row decision, at most 40 ns; `signoff sim signoff/frontend.toml decision --corner tt,ss_cold,ff_hot -j 2` of 2026-12-26). A slower CLKC edge, such as that of kit inverters at ss -40 C, lengthens the decision.
 
 | corner | 0 V | 0.1 V | 0.2 V | 0.3 V | 0.4 V | 0.5 V |
 |---|---|---|---|---|---|---|
-| tt 27 C | 6.0 ns | 5.8 ns | 5.7 ns | 5.6 ns | 5.7 ns | 6.3 ns |
-| ss -40 C | 19.9 ns | 17.9 ns | 17.1 ns | 17.4 ns | 20.2 ns | 33.9 ns |
-| ff 85 C | 3.7 ns | 3.6 ns | 3.5 ns | 3.5 ns | 3.4 ns | 3.5 ns |
+| tt 27 C | 6.1 ns | 5.9 ns | 5.8 ns | 5.7 ns | 5.9 ns | 6.4 ns |
+| ss -40 C | 18.4 ns | 17.4 ns | 17.0 ns | 17.5 ns | 20.4 ns | 34.5 ns |
+| ff 85 C | 3.8 ns | 3.7 ns | 3.6 ns | 3.6 ns | 3.5 ns | 3.6 ns |
 
-The slow corner at 0.5 V sets the decision time, as the pfet pair is weakest there. The trip point that the decision bench finds at code 16 lies between -0.76 mV and -0.28 mV at every corner and common mode of the same run. About half a trim step of that is the imbalance of code 16 itself, where the xp bank holds 16 units and the xn bank 15.
+The slow corner at 0.5 V sets the decision time, as the pfet pair is weakest there. The trip point that the decision bench finds at code 16 lies between -0.63 mV and -0.25 mV at every corner and common mode of the same run. About half a trim step of that is the imbalance of code 16 itself, where the xp bank holds 16 units and the xn bank 15.
 
 ### Noise bench
 
-`belcap noise` is the command of the bench noise. It runs the comparator twice. A noise-free run makes a decision at zero input and one at either side of it by 0.5 mV, each one clock period after a decision on -100 mV (62.5 ns period, CLKC high for 42 ns, as in the decision bench). The difference lp - lm of these decisions gives the gain from the input to the latch nodes against time after the clock edge, and the readout is placed where that gain reaches 100. There the sign of lp - lm agreed with the final decision in all 100 noisy decisions of the check at tt and 0 V below, against 95 of 100 at a gain of 10, because the pair keeps adding signal after an early readout. Replicas of the kit devices, driven at the comparator's own node voltages and sized from the netlist under test, give the static drain current of the input pair, the tail and the four latch devices and the conductance of the four reset switches over the period. A .noise run of the pair and the tail at their bias in the middle of the integration gives the static figure, which is the pair's input noise over the integration window T (a noise bandwidth of 1/(2T)), and the ratio of each device's white drain current noise at 1 GHz to 2qI.
+`belcap noise` is the command of the bench noise. It runs the comparator twice. A noise-free run makes a decision at zero input and one at either side of it by 0.5 mV, each one clock period after a decision on -100 mV (62.5 ns period, CLKC high for 42 ns, as in the decision bench). The difference lp - lm of these decisions gives the gain from the input to the latch nodes against time after the clock edge, and the readout is placed where that gain reaches 100. There the sign of lp - lm agreed with the final decision in all 100 noisy decisions of the check at tt and 0 V below (99 of 100 at a gain of 10). On the schematic of the first latch at tt and 0.5 V a readout at a gain of 10 agreed in only 89 of 100 and read 1.4 times the noise that counted decisions gave, because the pair keeps adding signal after an early readout. Replicas of the kit devices, driven at the comparator's own node voltages and sized from the netlist under test, give the static drain current of the input pair, the tail and the four latch devices and the conductance of the four reset switches over the period. A .noise run of the pair and the tail at their bias in the middle of the integration gives the static figure, which is the pair's input noise over the integration window T (a noise bandwidth of 1/(2T)), and the ratio of each device's white drain current noise at 1 GHz to 2qI.
 
 The second run repeats the decision 40 times, each after a decision on -100 mV, with a white noise current across each device: 2qI times that ratio for the pair and the tail, 2qI for the latch devices, which start in weak inversion, and 4kTg for each reset switch while it conducts, which leaves kT/C on its node when the switch opens. Each source is a PWL current of independent normal points that follows the noise-free current or conductance at the same time after the edge. Points lie 100 ps apart from 4 ns before the edge, 10 ps apart from 0.6 ns before to 0.4 ns after the edge, where the latch nodes' switches open, and then a fiftieth of the window apart (10 ps to 50 ps) up to 0.5 ns past 1.25 times the readout time, where the sources stop. A point spacing D and amplitude A give a white density of 2 A² D, so A = (S/(2D))^0.5. The figure is the standard deviation of lp - lm at the readout over the gain. Flicker noise, the clock inverter, the output latch and the trim switches are left out.
 
 The bench benches/trnoise_window.sp checks that density on ngspice's trnoise source, which interpolates its normal points in the same way. Averaged over 4000 windows of 0.4 ns, a source of NA = 1 mV and NT = 50 ps gives 0.334 mV rms, against 0.342 mV from the sum of its linearly interpolated points. A test of belcap noise averages the PWL currents over a window of the coarse, fine and late spacings and finds the variance S/(2T) of a white density S within 8 %.
 
-The bench noise_counts checks one point by a second method. It finds the trip point without noise by bisection, sets the input 1 mV above it and counts the decisions of 100 noisy periods that come out high. `signoff sim signoff/frontend.toml noise_counts --corner tt --at vcmin=0` of 2026-12-26 counted 84 high, a fraction that stands for 0.99 sigma and so for an effective noise of 1.01 mV, against the row's figure of 1.02 mV at the same point. Two standard errors of 100 counts allow 0.74 mV to 1.37 mV. Noise of twice the figure would give a fraction near 0.69, four standard errors away.
+The bench noise_counts checks one point by a second method. It finds the trip point without noise by bisection, sets the input 1 mV above it and counts the decisions of 100 noisy periods that come out high. `signoff sim signoff/frontend.toml noise_counts --corner tt --at vcmin=0` of 2026-12-26 counted 91 high, a fraction that stands for 1.34 sigma and so for an effective noise of 0.75 mV, against the row's figure of 0.86 mV at the same point and 0.78 mV from the readouts of the same 100 decisions. Two standard errors of 100 counts allow 0.54 mV to 0.95 mV. Noise of twice the figure would give a fraction near 0.72, six standard errors away.
 
 ## Input capacitance, kickback and power
 
@@ -90,27 +90,27 @@ Capacitance of INP (`signoff sim signoff/frontend.toml input_capacitance --corne
 
 | input voltage | tt, CLKC low | ss, CLKC low | ff, CLKC low | tt, decided | ss, decided | ff, decided |
 |---|---|---|---|---|---|---|
-| 0.0 V | 52.2 fF | 54.2 fF | 52.7 fF | 195.4 fF | 190.6 fF | 197.1 fF |
-| 0.1 V | 53.0 fF | 55.2 fF | 52.5 fF | 192.8 fF | 181.4 fF | 195.7 fF |
-| 0.2 V | 54.0 fF | 56.3 fF | 52.9 fF | 188.5 fF | 159.7 fF | 193.8 fF |
-| 0.3 V | 55.0 fF | 57.5 fF | 53.5 fF | 180.1 fF | 121.2 fF | 191.0 fF |
-| 0.4 V | 56.1 fF | 58.8 fF | 54.2 fF | 163.8 fF | 84.8 fF | 186.2 fF |
-| 0.5 V | 57.3 fF | 60.3 fF | 55.1 fF | 136.7 fF | 68.6 fF | 177.9 fF |
+| 0.0 V | 52.2 fF | 54.2 fF | 52.6 fF | 195.3 fF | 190.6 fF | 197.1 fF |
+| 0.1 V | 53.0 fF | 55.2 fF | 52.4 fF | 192.8 fF | 181.4 fF | 195.7 fF |
+| 0.2 V | 54.0 fF | 56.3 fF | 52.8 fF | 188.5 fF | 159.7 fF | 193.8 fF |
+| 0.3 V | 55.0 fF | 57.5 fF | 53.4 fF | 180.1 fF | 121.2 fF | 191.0 fF |
+| 0.4 V | 56.1 fF | 58.8 fF | 54.2 fF | 163.8 fF | 84.9 fF | 186.2 fF |
+| 0.5 V | 57.3 fF | 60.3 fF | 55.0 fF | 136.7 fF | 68.6 fF | 177.9 fF |
 | 0.6 V | 58.6 fF | 62.0 fF | 56.0 fF | 104.5 fF | 64.6 fF | 163.6 fF |
 | 0.7 V | 60.0 fF | 63.8 fF | 57.1 fF | 80.9 fF | 64.5 fF | 141.5 fF |
 | 0.8 V | 61.6 fF | 65.9 fF | 58.3 fF | 69.9 fF | 66.1 fF | 114.5 fF |
-| 0.9 V | 63.4 fF | 68.3 fF | 59.7 fF | 66.5 fF | 68.3 fF | 92.7 fF |
-| 1.0 V | 65.4 fF | 71.1 fF | 61.2 fF | 66.4 fF | 71.0 fF | 76.4 fF |
+| 0.9 V | 63.4 fF | 68.3 fF | 59.6 fF | 66.5 fF | 68.3 fF | 90.9 fF |
+| 1.0 V | 65.4 fF | 71.1 fF | 61.1 fF | 66.4 fF | 71.1 fF | 76.4 fF |
 
-INN reads 0.36 fF more than INP at every point with CLKC low. With CLKC low the capacitance rises by 13.2 fF (tt), 17.0 fF (ss) and 8.5 fF (ff) from 0 V to 1 V, as the gate of the pair moves towards the potential of its well. At ss -40 C it passes the comparator's 70 fF share of the top-plate ledger above about 0.95 V, with 71.1 fF on INP and 71.5 fF on INN at 1.0 V. The trim capacitors sit on the integration nodes and are not part of these figures.
+INN reads 0.36 fF more than INP at every point with CLKC low. With CLKC low the capacitance rises by 13.2 fF (tt), 17.0 fF (ss) and 8.6 fF (ff) from 0 V to 1 V, as the gate of the pair moves towards the potential of its well. At ss -40 C it passes the comparator's 70 fF share of the top-plate ledger above about 0.95 V, with 71.1 fF on INP and 71.5 fF on INN at 1.0 V. The trim capacitors sit on the integration nodes and are not part of these figures.
 
 The same bench steps INP by 10 mV at 0.5 V through its ideal source and integrates the source current, less that of a run without the step. The step is made once with CLKC held low, once in the decided state, and once 3.9 ns after CLKC falls in a running clock, where the tail has not reached the leakage balance of the operating point.
 
 | corner | .ac, CLKC low | step, CLKC low | step in a running clock | .ac, decided | step, decided |
 |---|---|---|---|---|---|
-| tt 27 C | 57.27 fF | 57.41 fF | 57.11 fF | 136.68 fF | 135.08 fF |
-| ss -40 C | 60.31 fF | 60.38 fF | 59.74 fF | 68.56 fF | 68.17 fF |
-| ff 85 C | 55.09 fF | 55.30 fF | 55.31 fF | 177.90 fF | 177.35 fF |
+| tt 27 C | 57.27 fF | 57.41 fF | 56.85 fF | 136.68 fF | 135.08 fF |
+| ss -40 C | 60.31 fF | 60.38 fF | 60.02 fF | 68.56 fF | 68.17 fF |
+| ff 85 C | 55.02 fF | 55.22 fF | 55.21 fF | 177.90 fF | 177.35 fF |
 
 The two methods agree within 0.4 % with CLKC low and within 1.2 % in the decided state, where the step averages a capacitance that falls steeply about 0.5 V. The running clock changes the CLKC-low figure by at most 1.0 %. By hand, the gate area of one side (22.4 um²) at the 8.16 fF/um² of the pfet_01v8_lvt oxide (toxe 4.23 nm) gives 183 fF, and the extracted wiring of INP adds 15.3 fF, so 198 fF against the 195.4 fF of the decided state at tt and 0 V.
 
@@ -120,16 +120,16 @@ The bench benches/kickback.sp drives each input from an ideal source through 630
 
 | corner | common mode | common, evaluation | differential at +1 mV | differential at -1 mV | common, reset |
 |---|---|---|---|---|---|
-| tt 27 C | 0 V | -81.9 fC | 0.226 fC | -0.058 fC | 81.9 fC |
-| tt 27 C | 0.5 V | -18.5 fC | 0.149 fC | -0.010 fC | 18.5 fC |
-| ss -40 C | 0 V | -47.0 fC | 0.280 fC | -0.124 fC | 47.1 fC |
-| ss -40 C | 0.5 V | -6.9 fC | 0.069 fC | 0.059 fC | 6.8 fC |
+| tt 27 C | 0 V | -82.0 fC | 0.226 fC | -0.058 fC | 81.9 fC |
+| tt 27 C | 0.5 V | -18.4 fC | 0.148 fC | -0.011 fC | 18.4 fC |
+| ss -40 C | 0 V | -47.2 fC | 0.212 fC | -0.060 fC | 47.1 fC |
+| ss -40 C | 0.5 V | -6.8 fC | 0.068 fC | 0.057 fC | 6.7 fC |
 | ff 85 C | 0 V | -114.0 fC | 0.245 fC | -0.069 fC | 114.0 fC |
-| ff 85 C | 0.5 V | -43.7 fC | 0.238 fC | -0.091 fC | 43.6 fC |
+| ff 85 C | 0.5 V | -43.7 fC | 0.238 fC | -0.091 fC | 43.7 fC |
 
 The charge is that of the pair's channel, which fills when the tail rises and empties when CLKC falls, so the reset returns what the evaluation took. On a floating top plate of 2.37 pF (tt) or 1.93 pF (ff 85 C) the common charge at 0 V raises both top plates by 35 mV or 59 mV during the evaluation. The differential charge stays below 0.3 fC, or 0.13 mV on 2.37 pF. The same charge flowed with an ideal source in place of the 630 ohm on the first latch (-81.90 fC common at tt and 0 V, run of 2026-12-25).
 
-Both figures agree with the input capacitance bench. The common charge at 0.5 V less that at 0 V is the integral over 0 V to 0.5 V of the decided capacitance less the CLKC-low capacitance, 61.8 fC (tt), 39.2 fC (ss) and 68.8 fC (ff) from the table above, against 63.4, 40.1 and 70.3 fC measured. The part of the differential charge that changes with the sign of the input is 1 mV times the same difference of capacitance, 0.143 fC at tt and 0 V against 0.142 fC measured. At ss -40 C and 0 V the capacitance gives 0.136 fC against 0.202 fC measured, and 0.055 fC of the differential charge has not returned by the next rising edge.
+Both figures agree with the input capacitance bench. The common charge at 0.5 V less that at 0 V is the integral over 0 V to 0.5 V of the decided capacitance less the CLKC-low capacitance, 61.8 fC (tt), 39.2 fC (ss) and 68.8 fC (ff) from the table above, against 63.5, 40.4 and 70.3 fC measured. The part of the differential charge that changes with the sign of the input is 1 mV times the same difference of capacitance, 0.143 fC at tt and 0 V against 0.142 fC measured. At ss -40 C and 0 V the capacitance gives 0.136 fC against 0.136 fC measured, and the reset returns the differential charge of the evaluation within 0.001 fC.
 
 ### Power
 
@@ -137,13 +137,13 @@ The bench benches/comparator_power.sp runs two conversions of 16 periods at 1 MS
 
 | corner | power | VDD charge a conversion | static current | first decision (0.5 V) | last decision (0 V) |
 |---|---|---|---|---|---|
-| tt 27 C | 5.57 uW | 5572 fC | 2.7 nA | 378 fC | 544 fC |
-| ss -40 C | 4.27 uW | 4270 fC | 0.06 nA | 238 fC | 424 fC |
-| ff 85 C | 7.60 uW | 7596 fC | 879 nA | 514 fC | 691 fC |
+| tt 27 C | 5.71 uW | 5710 fC | 2.7 nA | 390 fC | 558 fC |
+| ss -40 C | 4.41 uW | 4409 fC | 0.06 nA | 247 fC | 439 fC |
+| ff 85 C | 7.80 uW | 7800 fC | 879 nA | 528 fC | 728 fC |
 
-Every decision at tt and ss -40 C followed the sign of its input. At ff 85 C the decision of period 13, on -0.65 mV at about 0.004 V common mode, came out high, because the trip point at code 16 lies 0.76 mV below zero there (section Figures). The comparator draws more than the 3 uW of its budget (the front-end description, section Budgets) at every corner, and the larger latch devices add about 6 % to 9 % to the first latch's figures. At ff 85 C the leakage adds 0.88 uW.
+Every decision of every run followed the sign of its input. The comparator draws more than the 3 uW of its budget (the front-end description, section Budgets) at every corner, and the larger latch devices and reset switches add about 8 % to 12 % to the first latch's figures (5.27, 4.03 and 6.96 uW). At ff 85 C the leakage adds 0.88 uW.
 
-The run log lists the charge of each period. At tt the 16 periods sum to 5572.4 fC, and 5572.4 fC times 1.0 V over 1 us is 5.572 uW, the printed figure. A decision at 0 V common mode draws 166 fC more than one at 0.5 V. The channel of the pair takes 127 fC of that, twice the difference of the common kickback at the two common modes (section Kickback), since its holes come from VDD through the tail.
+The run log lists the charge of each period. At tt the 16 periods sum to 5709.9 fC, and 5709.9 fC times 1.0 V over 1 us is 5.710 uW, the printed figure. A decision at 0 V common mode draws 168 fC more than one at 0.5 V. The channel of the pair takes 127 fC of that, twice the difference of the common kickback at the two common modes (section Kickback), since its holes come from VDD through the tail.
 
 ## Trim
 
@@ -151,11 +151,11 @@ The trim_step bench measures the trip point at codes 0, 15, 16 and 31. The half 
 
 | corner | half range at 0.5 V | half range at 0.1 V | step at 0.5 V | step at 0.1 V |
 |---|---|---|---|---|
-| tt 27 C | 8.1 mV | 9.9 mV | 0.90 mV | 1.13 mV |
-| ss -40 C | 4.6 mV | 7.0 mV | 0.53 mV | 0.77 mV |
-| ff 85 C | 11.6 mV | 13.7 mV | 1.29 mV | 1.55 mV |
+| tt 27 C | 7.7 mV | 9.3 mV | 0.86 mV | 1.07 mV |
+| ss -40 C | 4.4 mV | 6.6 mV | 0.50 mV | 0.73 mV |
+| ff 85 C | 11.1 mV | 12.9 mV | 1.24 mV | 1.47 mV |
 
-The wiring on the integration nodes and the sources of the latch pfets make the trim about a third weaker than the bank alone on the first latch's schematic (12.3 mV half range at tt and 0.5 V), and the larger latch pfets take about 8 % from the first layout's figures. The step stays under 2 mV at ff and 0.1 V.
+The wiring on the integration nodes and the sources of the latch pfets make the trim about a third weaker than the bank alone on the first latch's schematic (12.3 mV half range at tt and 0.5 V), and the larger latch pfets and reset nfets take about 12 % from the first layout's figures. The step stays under 2 mV at ff and 0.1 V.
 
 The step between codes 15 and 16, where bit 4 changes over, is 1.7 times the mean step over the whole code range at tt and 0.5 V (section Offset distributions). The bank is therefore not linear, and the residual after trim is largest for samples that trim near mid-code.
 
@@ -198,7 +198,7 @@ The figures below come from `signoff sim signoff/frontend.toml trim --corner C -
 
 Neither row is met. The trim at 0.5 V works as designed, and every sample whose untrimmed offset lies within the half range ends within 0.41 mV at tt and 0.59 mV at ff. The half range is too small at every corner, however, and the residual at 0.1 V common mode spreads with a sigma of 3.6 mV to 10.9 mV, so that only 2 to 8 samples of 40 end within 1 mV at both common modes.
 
-The signoff run of 2026-12-26 (.ci/run on a fresh clone, `signoff run signoff/frontend.toml`) ran the same 40 samples a corner on the latch of 8 um pfets. The worst trimmed offset is 8.36 mV at tt and 13.86 mV at ff, the worst shift 17.5 mV and 26.0 mV, and the 3-sigma coverage 1.21 and 0.89. At ss -40 C four samples (20, 30, 35 and 39) give no trip point within 80 mV to 150 mV of their estimate at a low common mode, and the other 36 reach 44.8 mV. At ss -40 C the reset nfets of 0.42 um by 0.15 um do not clear the integration and latch nodes within the 20.5 ns of reset after a decision. The winning latch node is held up through its latch pfet by its integration node, which drains through the same small switch together with the tail, so that on sample 20 at 0 V and code 15 lp still sits at 0.14 V, xp at 0.21 V and xn at 0.29 V at the next edge, and a decision on -100 mV after one on +100 mV comes out high. With reset nfets of 1.68 um in the same netlist every node is cleared 7 ns before the edge and the decision follows its input down to -20 mV.
+The signoff run of 2026-12-26 (.ci/run on a fresh clone, `signoff run signoff/frontend.toml`) ran the same 40 samples a corner on the latch of 8 um pfets, with the reset nfets still at 0.42 um by 0.15 um. The worst trimmed offset is 8.36 mV at tt and 13.86 mV at ff, the worst shift 17.5 mV and 26.0 mV, and the 3-sigma coverage 1.21 and 0.89. At ss -40 C four samples (20, 30, 35 and 39) gave no trip point within 80 mV to 150 mV of their estimate at a low common mode, and the other 36 reached 44.8 mV. The 0.42 um reset nfets did not clear the integration and latch nodes within the 20.5 ns of reset after a decision at ss -40 C. The winning latch node was held up through its latch pfet by its integration node, which drained through the same small switch together with the tail, so that on sample 20 at 0 V and code 15 lp still sat at 0.14 V, xp at 0.21 V and xn at 0.29 V at the next edge, and a decision on -100 mV after one on +100 mV came out high. The reset nfets are therefore drawn at 1.68 um. Every node is then cleared 7 ns before the edge, and `belcap trim` on the extracted layout gives the four samples trimmed offsets of 0.63, 1.79, 0.89 and 2.11 mV and shifts of 2.2 to 5.1 mV.
 
 ### Why the offset moves with common mode
 
@@ -206,25 +206,25 @@ The bench benches/offset_sensitivity.sp shifts the threshold (delvto, the parame
 
 | corner | input pfet, 0.5 V | input pfet, 0.1 V | latch pfet, 0.5 V | latch pfet, 0.1 V | latch nfet, 0.5 V | latch nfet, 0.1 V |
 |---|---|---|---|---|---|---|
-| tt 27 C | 0.887 | 0.854 | 0.145 | 0.385 | 0.003 | 0.005 |
-| ss -40 C | 0.919 | 0.900 | 0.103 | 0.211 | 0.000 | 0.000 |
-| ff 85 C | 0.862 | 0.810 | 0.192 | 0.644 | 0.039 | 0.083 |
+| tt 27 C | 0.887 | 0.857 | 0.144 | 0.349 | 0.002 | 0.003 |
+| ss -40 C | 0.919 | 0.901 | 0.102 | 0.194 | 0.000 | 0.000 |
+| ff 85 C | 0.863 | 0.817 | 0.191 | 0.586 | 0.033 | 0.063 |
 
 A latch pfet (8 um by 0.35 um, source on its integration node) starts to charge its latch node once the integration node passes its threshold. Its threshold mismatch is therefore divided by the gain that the pair has built up by then, which is roughly gm/I of the pair times the swing of the integration node. At 0.1 V common mode the tail node sits only about 0.5 V to 0.8 V above ground, and the integration node has to rise to 0.4 V to 0.75 V before the latch engages, so the pair ends the integration with about 0.1 V across it, in triode, at a low gm/I. The bench benches/latch_headroom.sp reads the node voltages and gm/I of an input pfet at the moment lp passes 0.1 V, with 1 mV at the input (`signoff sim signoff/frontend.toml latch_headroom --schematic --corner tt,ss_cold,ff_hot --at vcmin=0.5,0.1 -j 2`, 2026-12-26):
 
 | corner | common mode | integration node | tail | across the pair | gm/I of the pair |
 |---|---|---|---|---|---|
-| tt 27 C | 0.5 V | 0.532 V | 0.885 V | 0.353 V | 13.1 /V |
-| tt 27 C | 0.1 V | 0.566 V | 0.654 V | 0.088 V | 8.2 /V |
-| ss -40 C | 0.5 V | 0.629 V | 0.982 V | 0.353 V | 19.3 /V |
-| ss -40 C | 0.1 V | 0.722 V | 0.794 V | 0.072 V | 12.8 /V |
-| ff 85 C | 0.5 V | 0.403 V | 0.765 V | 0.362 V | 9.8 /V |
-| ff 85 C | 0.1 V | 0.414 V | 0.522 V | 0.108 V | 6.2 /V |
+| tt 27 C | 0.5 V | 0.540 V | 0.885 V | 0.346 V | 13.1 /V |
+| tt 27 C | 0.1 V | 0.576 V | 0.657 V | 0.082 V | 8.0 /V |
+| ss -40 C | 0.5 V | 0.630 V | 0.982 V | 0.352 V | 19.4 /V |
+| ss -40 C | 0.1 V | 0.727 V | 0.795 V | 0.068 V | 12.6 /V |
+| ff 85 C | 0.5 V | 0.417 V | 0.766 V | 0.349 V | 9.8 /V |
+| ff 85 C | 0.1 V | 0.427 V | 0.527 V | 0.099 V | 6.1 /V |
 
 Every gm/I lies below the weak-inversion bound 1/(n UT), about 30 /V at 27 C and 38 /V at -40 C for n of 1.3, as it must.
 
 The input pfet sensitivity stays near 0.9 at both common modes, so the part of the offset that comes from the pair moves little, while the part that comes from the latch pfets changes.
 
-The kit's threshold mismatch for pfet_01v8_lvt is 10.89 mV um, which gives 2.30 mV for each 22.4 um² side of the pair and 6.51 mV for each latch pfet, and √2 times that for the difference of two devices (3.25 mV and 9.20 mV). By hand, the offset sigma at tt and 0.5 V is then ((0.887 × 3.25)² + (0.145 × 9.20)²)^0.5 = 3.2 mV, and the shift between the two common modes is (0.385 - 0.145) × 9.20 = 2.2 mV rms. At ff the shift is (0.644 - 0.192) × 9.20 = 4.2 mV and at ss (0.211 - 0.103) × 9.20 = 1.0 mV. The same sum for the first latch, whose 2 um pfets differ by 18.4 mV, gave 3.9 mV at tt and 0.5 V against 3.83 mV in its extracted Monte Carlo (section Offset distributions), 4.6 mV at ff against 4.94 mV and 3.5 mV at ss against 3.31 mV, and shifts of 5.1, 9.5 and 2.8 mV against residual sigmas of 6.6, 10.9 and 3.56 mV at 0.1 V. The extracted latch nodes carry wiring that the schematic lacks, which makes the measured shifts somewhat larger. The input pfet sensitivity of about 0.9, against 1 for a shift of the gate voltage itself, is the check on the bench's sense and scale.
+The kit's threshold mismatch for pfet_01v8_lvt is 10.89 mV um, which gives 2.30 mV for each 22.4 um² side of the pair and 6.51 mV for each latch pfet, and √2 times that for the difference of two devices (3.25 mV and 9.20 mV). By hand, the offset sigma at tt and 0.5 V is then ((0.887 × 3.25)² + (0.144 × 9.20)²)^0.5 = 3.2 mV, and the shift between the two common modes is (0.349 - 0.144) × 9.20 = 1.9 mV rms. At ff the shift is (0.586 - 0.191) × 9.20 = 3.6 mV and at ss (0.194 - 0.102) × 9.20 = 0.8 mV. The same sum for the first latch, whose 2 um pfets differ by 18.4 mV, gave 3.9 mV at tt and 0.5 V against 3.83 mV in its extracted Monte Carlo (section Offset distributions), 4.6 mV at ff against 4.94 mV and 3.5 mV at ss against 3.31 mV, and shifts of 5.1, 9.5 and 2.8 mV against residual sigmas of 6.6, 10.9 and 3.56 mV at 0.1 V. The extracted latch nodes carry wiring that the schematic lacks, which makes the measured shifts somewhat larger. The input pfet sensitivity of about 0.9, against 1 for a shift of the gate voltage itself, is the check on the bench's sense and scale.
 
 The attempts to reduce this shift by sizing and bias, and what the offset_trimmed and trim_range rows need instead, are described in the comparator design study, sections Design attempts and Conclusion.

@@ -6,7 +6,7 @@ This description gives the front end as it is to be built. Only the comparator i
 
 | cell | state |
 |---|---|
-| comparator | Drawn as a Strong-Arm latch with a trim bank on its integration nodes. DRC, LVS, extraction and the decision row pass in the sign-off run that the comparator datasheet reports, while the noise row misses at 0 V and 0.1 V common mode at tt and ff, and offset_trimmed and trim_range miss at every corner. The preamplifier design of section Comparator is the next design of this cell. |
+| comparator | Drawn as a Strong-Arm latch with a trim bank on its integration nodes. DRC, LVS, extraction and the decision row pass in the sign-off run that the comparator datasheet reports, while the noise row misses at 0 V common mode at tt and ff and at 0.1 V at ff, and offset_trimmed and trim_range miss at every corner. The preamplifier design of section Comparator is the next design of this cell. |
 | dac_array | not drawn |
 | dac_drivers | not drawn |
 | sample_switch | not drawn |
@@ -137,7 +137,7 @@ The sampling network has its own share of the distortion budget of the 57 dB SND
 
 The comparator is designed as a preamplifier followed by a pfet-input Strong-Arm latch, an SR latch that holds the decision for the SAR logic, and a 5-bit capacitive offset trim set by a static code on TRIM[4:0]. The preamplifier has a pfet_01v8_lvt input pair of length 0.35 um or more and holds the latch at a fixed input common mode. Its bias is drawn inside the cell from kit devices.
 
-During a conversion the input common mode falls from 0.5 V at the first decision to 0.25 V at the second and 0.125 V at the third, and the later decisions lie anywhere between 0 V and 0.25 V. The drawn Strong-Arm latch cannot hold its offset over that range. Its latch pfets conduct only once the integration nodes pass their threshold, and at 0.1 V common mode the input pair is then in triode. The mismatch of the latch pfets therefore reaches the input with a weight of 0.145 at 0.5 V and 0.385 at 0.1 V (tt), and the offset moves by 2.2 mV rms (tt), 1.0 mV (ss) and 4.2 mV (ff) between the two common modes (the comparator datasheet, section Why the offset moves with common mode). Larger latch pfets, smaller tails and an ideal tail bias each leave 2.6 mV or more at tt (the comparator design study, section Design attempts).
+During a conversion the input common mode falls from 0.5 V at the first decision to 0.25 V at the second and 0.125 V at the third, and the later decisions lie anywhere between 0 V and 0.25 V. The drawn Strong-Arm latch cannot hold its offset over that range. Its latch pfets conduct only once the integration nodes pass their threshold, and at 0.1 V common mode the input pair is then in triode. The mismatch of the latch pfets therefore reaches the input with a weight of 0.144 at 0.5 V and 0.349 at 0.1 V (tt), and the offset moves by 1.9 mV rms (tt), 0.8 mV (ss) and 3.6 mV (ff) between the two common modes (the comparator datasheet, section Why the offset moves with common mode). Larger latch pfets, smaller tails and an ideal tail bias each leave 2.6 mV or more at tt (the comparator design study, section Design attempts).
 
 ### Preamplifier
 
@@ -185,12 +185,12 @@ The trim search and the residual run without trnoise, since noise has its own ro
 
 ### Drawn comparator
 
-The comparator drawn today has a pfet_01v8_lvt pair of 64 um by 0.35 um on each side, latch pfets of 8 um by 0.35 um and a trim bank of switched MOS capacitors on each integration node. The offset distributions come from its first latch, whose pfets were 2 um by 0.35 um. Its figures are in the comparator datasheet.
+The comparator drawn today has a pfet_01v8_lvt pair of 64 um by 0.35 um on each side, latch pfets of 8 um by 0.35 um, reset nfets of 1.68 um by 0.15 um and a trim bank of switched MOS capacitors on each integration node. The offset distributions come from its first latch, whose pfets were 2 um by 0.35 um. Its figures are in the comparator datasheet.
 
 | figure | drawn comparator | comparator datasheet |
 |---|---|---|
-| input-referred noise | 0.11 mV to 1.02 mV rms, over 0.5 mV at 0 V and 0.1 V common mode at tt and ff | section Figures |
-| decision time at 0.88 mV | 3.4 ns to 33.9 ns, worst at ss -40 C and 0.5 V | section Figures |
+| input-referred noise | 0.10 mV to 1.24 mV rms, over 0.5 mV at 0 V at tt and ff and at 0.1 V at ff | section Figures |
+| decision time at 0.88 mV | 3.5 ns to 34.5 ns, worst at ss -40 C and 0.5 V | section Figures |
 | trim half range at 0.5 V | 4.6 mV (ss) to 11.6 mV (ff) | section Trim |
 | untrimmed offset | 3.31 mV to 4.94 mV rms on the first latch | section Offset distributions |
 | three-sigma coverage of the half range | 1.29 to 2.22 on the first latch, against 1 | section Offset distributions |
