@@ -198,7 +198,7 @@ The figures below come from `signoff sim signoff/frontend.toml trim --corner C -
 
 Neither row is met. The trim at 0.5 V works as designed, and every sample whose untrimmed offset lies within the half range ends within 0.41 mV at tt and 0.59 mV at ff. The half range is too small at every corner, however, and the residual at 0.1 V common mode spreads with a sigma of 3.6 mV to 10.9 mV, so that only 2 to 8 samples of 40 end within 1 mV at both common modes.
 
-The signoff run of 2026-12-26 (.ci/run on a fresh clone, `signoff run signoff/frontend.toml`) ran the same 40 samples a corner on the latch of 8 um pfets, with the reset nfets still at 0.42 um by 0.15 um. The worst trimmed offset is 8.36 mV at tt and 13.86 mV at ff, the worst shift 17.5 mV and 26.0 mV, and the 3-sigma coverage 1.21 and 0.89. At ss -40 C four samples (20, 30, 35 and 39) gave no trip point within 80 mV to 150 mV of their estimate at a low common mode, and the other 36 reached 44.8 mV. The 0.42 um reset nfets did not clear the integration and latch nodes within the 20.5 ns of reset after a decision at ss -40 C. The winning latch node was held up through its latch pfet by its integration node, which drained through the same small switch together with the tail, so that on sample 20 at 0 V and code 15 lp still sat at 0.14 V, xp at 0.21 V and xn at 0.29 V at the next edge, and a decision on -100 mV after one on +100 mV came out high. The reset nfets are therefore drawn at 1.68 um. Every node is then cleared 7 ns before the edge, and `belcap trim` on the extracted layout gives the four samples trimmed offsets of 0.63, 1.79, 0.89 and 2.11 mV and shifts of 2.2 to 5.1 mV.
+The signoff run of 2026-12-26 (.ci/run on a fresh clone, `signoff run signoff/frontend.toml`) ran the same 40 samples a corner on the latch of 8 um pfets, with the reset nfets still at 0.42 um by 0.15 um. The worst trimmed offset is 8.36 mV at tt and 13.86 mV at ff, the worst shift 17.5 mV and 26.0 mV, and the 3-sigma coverage 1.21 and 0.89. At ss -40 C four samples (20, 30, 35 and 39) gave no trip point within 80 mV to 150 mV of their estimate at a low common mode, and the other 36 reached 44.8 mV. The 0.42 um reset nfets did not clear the integration and latch nodes within the 20.5 ns of reset after a decision at ss -40 C. The winning latch node was held up through its latch pfet by its integration node, which drained through the same small switch together with the tail, so that on sample 20 at 0 V and code 15 lp still sat at 0.14 V, xp at 0.21 V and xn at 0.29 V at the next edge, and a decision on -100 mV after one on +100 mV came out high. The reset nfets are therefore drawn at 1.68 um. Every node is then cleared 7 ns before the edge, and `belcap trim` on the extracted layout gives the four samples trimmed offsets of 0.63, 1.79, 0.89 and 2.11 mV and shifts of 2.2 to 5.1 mV. With them the signoff run of 94b81dd (.ci/run on a fresh clone, 2026-12-26) gives every sample a figure: the worst trimmed offset is 5.68 mV at tt, 4.42 mV at ss and 9.92 mV at ff, the worst shift 12.5, 7.3 and 18.6 mV, and the 3-sigma coverage 1.33, 2.26 and 1.02, so both rows still miss.
 
 ### Why the offset moves with common mode
 

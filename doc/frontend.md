@@ -193,7 +193,7 @@ The comparator drawn today has a pfet_01v8_lvt pair of 64 um by 0.35 um on each 
 | decision time at 0.88 mV | 3.5 ns to 34.5 ns, worst at ss -40 C and 0.5 V | section Figures |
 | trim half range at 0.5 V | 4.6 mV (ss) to 11.6 mV (ff) | section Trim |
 | untrimmed offset | 3.31 mV to 4.94 mV rms on the first latch | section Offset distributions |
-| three-sigma coverage of the half range | 1.29 to 2.22 on the first latch, against 1 | section Offset distributions |
+| three-sigma coverage of the half range | 1.02 to 2.26, against 1 | section Offset distributions |
 | worst trimmed offset | 9.17 mV to 25.59 mV, against 1 mV | section Offset distributions |
 
 ## Front end
