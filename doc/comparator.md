@@ -58,7 +58,7 @@ Each figure comes from 40 noisy decisions, so its own spread is about 11 %.
 
 The row misses at 0 V at tt and ff and at 0.1 V at ff, and it stands in signoff/pending. At tt and 0.1 V it is met by a margin within the spread of the figure. At low common mode the tail node sits only a few tenths of a volt above the input, so the pair leaves saturation while the integration nodes climb to the threshold of the latch pfets, and xp and xn are then drawn together through the pair towards the tail node. The difference on xp and xn has fallen again by the time the latch pfets take it over, so the kT/C that the reset switches leave on lp and lm and the noise of the latch devices, which enter at the gate-source voltage of the latch pfets, are divided by a gain near 1. The static figure in the last column holds the input pair alone.
 
-Decision time at 0.88 mV overdrive about the trip point, after a decision on 100 mV of the other sign, the worse of the two signs, with a CLKC edge of 0.1 ns (signoff row decision, at most 40 ns; `signoff sim signoff/frontend.toml decision --corner tt,ss_cold,ff_hot -j 2` of 2026-12-26). The row holds for a stiff CLKC source with an edge of 0.1 ns, such as the pulse source of the decision bench or an XSPICE bridge of the SAR logic model whose edges are set to 0.1 ns. With CLKC from a sky130_fd_sc_hd inv_2 and inv_4 on the 1.0 V supply, the decision at ss -40 C and 0.5 V common mode fails the 40 ns row.
+Decision time at 0.88 mV overdrive about the trip point, after a decision on 100 mV of the other sign, the worse of the two signs, with a CLKC edge of 0.1 ns (signoff row decision, at most 40 ns; `signoff sim signoff/frontend.toml decision --corner tt,ss_cold,ff_hot -j 2` of 2026-12-26). The row holds for a stiff CLKC source with that edge, such as the pulse source of the decision bench or an XSPICE bridge of the SAR logic model set to it. With CLKC from a sky130_fd_sc_hd inv_2 and inv_4 on the 1.0 V supply, the decision at ss -40 C and 0.5 V common mode fails the 40 ns row.
 
 | corner | 0 V | 0.1 V | 0.2 V | 0.3 V | 0.4 V | 0.5 V |
 |---|---|---|---|---|---|---|
